@@ -1,0 +1,71 @@
+# ==============================================================================
+# Makefile   Namquill build, simulation and sign-off steps
+# ==============================================================================
+
+SHELL        := /bin/bash
+PYTHON       ?= python3
+XSCHEMRC     := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CONFIG       := signoff/namquill.toml
+CELLS        := comparator cdac tgate drv
+NETLISTS     := $(CELLS:%=build/cells/%.spice)
+COSIM        := build/cosim/sar_cosim.so
+RTL          := rtl/sar_cosim.sv rtl/sar_ctrl.sv
+
+.PHONY: all build netlists cosim check pytest signoff pending demo ron clean
+
+all: build
+
+# ------------------------------------------------------------------------------
+# Build from source
+# ------------------------------------------------------------------------------
+
+build: netlists cosim
+
+netlists: $(NETLISTS)
+
+# xschem refuses to start without its user folder, and undo in memory keeps
+# parallel runs from sharing one undo file
+build/cells/%.spice: cells/%.sch cells/%.sym
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' \
+	    -o $(abspath $(@D)) -N $(@F) $< > $(@D)/$*.xschem.log 2>&1
+	@grep -q '^\*\*\.subckt $* ' $@ || { cat $(@D)/$*.xschem.log; rm -f $@; exit 1; }
+
+cosim: $(COSIM)
+
+$(COSIM): $(RTL) rtl/build_cosim.sh
+	bash rtl/build_cosim.sh $(abspath $(@D)) $(abspath $(RTL))
+
+# ------------------------------------------------------------------------------
+# Checks
+# ------------------------------------------------------------------------------
+
+check: pytest signoff pending
+
+pytest: build
+	$(PYTHON) -m pytest -q tests
+
+signoff: build
+	@set -o pipefail; for config in signoff/*.toml; do \
+	    case $$config in *.limits.toml) continue;; esac; \
+	    signoff run $$config 2>&1 | tee build/$$(basename $$config .toml).signoff.log; \
+	    tail -n 1 build/$$(basename $$config .toml).signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)\b' || exit 1; \
+	done
+
+pending:
+	@echo "---- signoff/pending: open items ----"; cat signoff/pending
+
+# ------------------------------------------------------------------------------
+# Design runs
+# ------------------------------------------------------------------------------
+
+# six DC levels at the typical corner, code against ideal
+demo: build
+	$(PYTHON) benches/convert_levels.py --corner tt
+
+# input and top-plate switch on-resistance at ss_cold, recorded in docs
+ron: netlists
+	$(PYTHON) benches/switch_ron.py --corner ss_cold --out docs/switch-ron.md
+
+clean:
+	rm -rf build
