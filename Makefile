@@ -11,13 +11,16 @@ NETLISTS     := $(CELLS:%=build/cells/%.spice)
 COSIM        := build/cosim/sar_cosim.so
 RTL          := rtl/sar_cosim.sv rtl/sar_ctrl.sv
 
-.PHONY: all build netlists cosim check pytest signoff pending demo ron clean
+.PHONY: all setup build netlists cosim check pytest signoff pending demo ron clean
 
 all: build
 
 # ------------------------------------------------------------------------------
 # Build from source
 # ------------------------------------------------------------------------------
+
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 build: netlists cosim
 
@@ -61,7 +64,7 @@ pending:
 
 # six DC levels at the typical corner, code against ideal
 demo: build
-	$(PYTHON) benches/convert_levels.py --corner tt
+	signoff sim $(CONFIG) convert --corner tt --at vin=-1.425,-0.855,-0.285,0.285,0.855,1.425
 
 # input and top-plate switch on-resistance at ss_cold, recorded in docs
 ron: netlists

@@ -1,0 +1,207 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# convert.py   Whole-converter DC conversion bench on transistors
+# ==============================================================================
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+COSIM = ROOT / "build" / "cosim" / "sar_cosim.so"
+
+T_CLK = 833.333e-9
+CYCLES = 12
+BITS = 10
+FIRST_EDGE = 1                         # cycle 0 of the first conversion, in periods
+SECOND_START = FIRST_EDGE + CYCLES     # cycle 0 of the judged conversion
+JUDGE = SECOND_START + CYCLES + 0.5    # middle of its data cycle
+INPUT_FLIP = FIRST_EDGE + 6            # -vin to vin, during the first conversion
+STOP = JUDGE + 0.1
+
+
+class BenchError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Deck
+# ------------------------------------------------------------------------------
+
+def deck(header, netlist, vin):
+    dp = [f"dp{i}" for i in range(9, -1, -1)]
+    dn = [f"dn{i}" for i in range(9, -1, -1)]
+    data = [f"data{i}" for i in range(9, -1, -1)]
+    controls = ["smp", "smpt", "ckc", *dp, *dn]
+    outputs = [*controls, *data, "valid"]
+
+    lines = [
+        "* convert: whole converter, -vin then vin",
+        f'.include "{header}"',
+        f'.include "{netlist}"',
+        f'.include "{ROOT / "spice" / "sar_analog.spice"}"',
+        "",
+        f".param tclk={T_CLK} vin={vin}",
+        "",
+        "* supplies, VDDD for the logic buffers",
+        "vvdd vdd 0 {vdd}",
+        "vvddd vddd 0 {vdd}",
+        "vvref vref_src 0 {vref}",
+        "rvref vref_src vref 20",
+        "vvcm vcm_src 0 {vcm}",
+        "rvcm vcm_src vcm 1k",
+        "",
+        "* differential input around 0.75 V, -vin first",
+        f"vvinp vinp_src 0 pwl(0 {{0.75-vin/2}} {{{INPUT_FLIP}*tclk}} {{0.75-vin/2}} {{{INPUT_FLIP}*tclk+10n}} {{0.75+vin/2}})",
+        f"vvinn vinn_src 0 pwl(0 {{0.75+vin/2}} {{{INPUT_FLIP}*tclk}} {{0.75+vin/2}} {{{INPUT_FLIP}*tclk+10n}} {{0.75-vin/2}})",
+        "rvinp vinp_src vinp 1k",
+        "rvinn vinn_src vinn 1k",
+        "",
+        "* clock and reset",
+        f"vclk clk_src 0 pulse(0 {{vdd}} {{{FIRST_EDGE}*tclk-1n}} 2n 2n {{tclk/2-2n}} {{tclk}})",
+        "rclk clk_src clk 100",
+        "vrst rst_src 0 pwl(0 0 {tclk/2} 0 {tclk/2+2n} {vdd})",
+        "rrst rst_src rst_n 100",
+        "",
+        "* converter",
+        "xadc vdd 0 vref vcm vinp vinn smp smpt ckc " + " ".join(dp + dn) + " cmp cmpb sar_analog",
+        "",
+        "* decision to the logic, both latch outputs equally loaded",
+        "xinvq cmp 0 0 vddd vddd q_load sky130_fd_sc_hd__inv_1",
+        "xinvqb cmpb 0 0 vddd vddd cmp_logic sky130_fd_sc_hd__inv_1",
+        "cload_q q_load 0 2f",
+        "",
+        "* controller",
+        "abridge_in [clk rst_n cmp_logic] [d_clk d_rst_n d_cmp] bridge_in",
+        ".model bridge_in adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd})",
+        "acontrol [d_clk d_rst_n d_cmp] [" + " ".join(f"d_{name}" for name in outputs) + "] sar_ctrl",
+        f'.model sar_ctrl d_cosim(simulation="{COSIM}")',
+        "abridge_out [" + " ".join(f"d_{name}" for name in outputs) + "] [" + " ".join(f"{name}_l" for name in outputs) + "] bridge_out",
+        ".model bridge_out dac_bridge(out_low=0 out_high={vdd} t_rise=0.5n t_fall=0.5n)",
+        "",
+        "* kit buffers on VDDD between the logic and the analog blocks",
+    ]
+    lines += [f"xbuf_{name} {name}_l 0 0 vddd vddd {name} sky130_fd_sc_hd__buf_2" for name in controls]
+    lines += [
+        "",
+        "* figures",
+        f".tran 1n {{{STOP}*tclk}}",
+        f".meas tran i_vdd avg i(vvdd) from={{{SECOND_START}*tclk}} to={{{SECOND_START + CYCLES}*tclk}}",
+        f".meas tran i_vref avg i(vvref) from={{{SECOND_START}*tclk}} to={{{SECOND_START + CYCLES}*tclk}}",
+        f".meas tran v_valid find v(valid_l) at={{{JUDGE}*tclk}}",
+        f".meas tran v_valid_first find v(valid_l) at={{{SECOND_START + 0.5}*tclk}}",
+    ]
+    lines += [f".meas tran v_{name} find v({name}_l) at={{{JUDGE}*tclk}}" for name in data]
+    lines += [f".meas tran v_{name}_first find v({name}_l) at={{{SECOND_START + 0.5}*tclk}}" for name in data]
+    lines += [
+        "",
+        ".control",
+        "set num_threads=1",
+        "save i(vvdd) i(vvref) valid_l " + " ".join(f"{name}_l" for name in data),
+        "run",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+# ------------------------------------------------------------------------------
+# Reading the run
+# ------------------------------------------------------------------------------
+
+MEASURE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)(\s|$)")
+FAILED = re.compile(r"^\s*(?:error: measure\s+(\S+)|\.?meas\w*\s+\w+\s+(\S+).*failed)", re.I)
+
+
+def measures(text):
+    found, failed = {}, []
+    for line in text.splitlines():
+        if bad := FAILED.match(line):
+            failed.append((bad[1] or bad[2]).lower())
+        elif match := MEASURE.match(line.lower()):
+            found[match[1]] = float(match[2])
+    if failed:
+        raise BenchError(f"measure failed: {', '.join(failed)}")
+    return found
+
+
+def logic_level(volts, vdd, name):
+    """1 or 0 for a bridged bit; a level between 10 % and 90 % of the rail is an error."""
+    if volts >= 0.9 * vdd:
+        return 1
+    if volts <= 0.1 * vdd:
+        return 0
+    raise BenchError(f"{name} sits at {volts:.3f} V, neither logic level")
+
+
+def code_from(values, vdd, suffix=""):
+    if logic_level(values[f"v_valid{suffix}"], vdd, "valid" + suffix) != 1:
+        raise BenchError("valid is low when the code is read" + (" (first conversion)" if suffix else ""))
+    code = 0
+    for bit in range(BITS - 1, -1, -1):
+        code = 2 * code + logic_level(values[f"v_data{bit}{suffix}"], vdd, f"data{bit}{suffix}")
+    return code
+
+
+def ideal_centre(vin, vref):
+    return 512 * vin / vref + 511.5
+
+
+def code_error_lsb(code, vin, vref):
+    return abs(code - ideal_centre(vin, vref))
+
+
+def power_uw(values, vdd, vref):
+    # supply currents flow out of the sources' positive nodes, so ngspice reports them negative
+    return -(vdd * values["i_vdd"] + vref * values["i_vref"]) * 1e6
+
+
+# ------------------------------------------------------------------------------
+# Run
+# ------------------------------------------------------------------------------
+
+def environment_value(name):
+    value = os.environ.get(name)
+    if value is None or value == "":
+        raise BenchError(f"{name} is not set; run this bench through signoff")
+    return value
+
+
+def main():
+    header = environment_value("SIGNOFF_HEADER")
+    netlist = environment_value("SIGNOFF_NETLIST")
+    folder = Path(environment_value("SIGNOFF_DIR"))
+    vin = float(environment_value("SIGNOFF_VIN"))
+    vdd = float(environment_value("SIGNOFF_VDD"))
+    vref = float(environment_value("SIGNOFF_VREF"))
+    if not COSIM.exists():
+        raise BenchError(f"{COSIM} is missing; run make cosim")
+
+    path = folder / "convert.sp"
+    path.write_text(deck(header, netlist, vin))
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / "convert.log").write_text(log)
+    if done.returncode != 0 or re.search(r"(?m)^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small", log):
+        raise BenchError(f"ngspice failed (exit {done.returncode}); see {folder / 'convert.log'}")
+
+    values = measures(log)
+    first = code_from(values, vdd, "_first")
+    code = code_from(values, vdd)
+    print(f"code_first = {first}")
+    print(f"code_first_ideal = {ideal_centre(-vin, vref):.3f}")
+    print(f"code = {code}")
+    print(f"code_ideal = {ideal_centre(vin, vref):.3f}")
+    print(f"code_error_lsb = {code_error_lsb(code, vin, vref):.4f}")
+    print(f"power_uw = {power_uw(values, vdd, vref):.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, KeyError, ValueError) as error:
+        print(f"convert: {error}", file=sys.stderr)
+        sys.exit(1)
