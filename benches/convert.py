@@ -77,7 +77,7 @@ def deck(header, netlist, vin):
         "abridge_in [clk rst_n cmp_logic] [d_clk d_rst_n d_cmp] bridge_in",
         ".model bridge_in adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd})",
         "acontrol [d_clk d_rst_n d_cmp] [" + " ".join(f"d_{name}" for name in outputs) + "] sar_ctrl",
-        f'.model sar_ctrl d_cosim(simulation="{COSIM}")',
+        '.model sar_ctrl d_cosim(simulation="./sar_cosim.so" delay=1n)',
         "abridge_out [" + " ".join(f"d_{name}" for name in outputs) + "] [" + " ".join(f"{name}_l" for name in outputs) + "] bridge_out",
         ".model bridge_out dac_bridge(out_low=0 out_high={vdd} t_rise=0.5n t_fall=0.5n)",
         "",
@@ -178,6 +178,11 @@ def main():
     vref = float(environment_value("SIGNOFF_VREF"))
     if not COSIM.exists():
         raise BenchError(f"{COSIM} is missing; run make cosim")
+
+    # ngspice may lower the case of a library path, so the model is linked here
+    library = folder / COSIM.name
+    library.unlink(missing_ok=True)
+    library.symlink_to(COSIM)
 
     path = folder / "convert.sp"
     path.write_text(deck(header, netlist, vin))
