@@ -87,7 +87,7 @@ def deck(header, netlist, vin):
     lines += [
         "",
         "* figures",
-        f".tran 1n {{{STOP}*tclk}}",
+        f".tran 10n {{{STOP}*tclk}}",
         f".meas tran i_vdd avg i(vvdd) from={{{SECOND_START}*tclk}} to={{{SECOND_START + CYCLES}*tclk}}",
         f".meas tran i_vref avg i(vvref) from={{{SECOND_START}*tclk}} to={{{SECOND_START + CYCLES}*tclk}}",
         f".meas tran v_valid find v(valid_l) at={{{JUDGE}*tclk}}",
@@ -96,12 +96,7 @@ def deck(header, netlist, vin):
     lines += [f".meas tran v_{name} find v({name}_l) at={{{JUDGE}*tclk}}" for name in data]
     lines += [f".meas tran v_{name}_first find v({name}_l) at={{{SECOND_START + 0.5}*tclk}}" for name in data]
     lines += [
-        "",
-        ".control",
-        "set num_threads=1",
-        "save i(vvdd) i(vvref) valid_l " + " ".join(f"{name}_l" for name in data),
-        "run",
-        ".endc",
+        ".save i(vvdd) i(vvref) valid_l " + " ".join(f"{name}_l" for name in data),
         ".end",
     ]
     return "\n".join(lines) + "\n"
@@ -121,6 +116,9 @@ def measures(text):
         if bad := FAILED.match(line):
             failed.append((bad[1] or bad[2]).lower())
         elif match := MEASURE.match(line.lower()):
+            # a second analysis would find the controller's state left over from the first
+            if match[1] in found:
+                raise BenchError(f"{match[1]} is printed twice, so the deck ran more than one analysis")
             found[match[1]] = float(match[2])
     if failed:
         raise BenchError(f"measure failed: {', '.join(failed)}")

@@ -81,3 +81,8 @@ def test_power_adds_both_supplies():
 def test_power_sign_follows_source_current():
     values = {"i_vdd": 1e-6, "i_vref": 0.0}
     assert convert.power_uw(values, 1.8, 1.5) == pytest.approx(-1.8)
+
+
+def test_second_analysis_fails():
+    with pytest.raises(convert.BenchError, match="twice"):
+        convert.measures(GOOD + "v_data9 = 0.0\n")
