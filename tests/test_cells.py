@@ -1,0 +1,116 @@
+# ==============================================================================
+# test_cells.py   Unit benches of cdac, tgate and drv against their budgets
+# ==============================================================================
+
+import os
+import re
+import shutil
+import subprocess
+import tempfile
+import tomllib
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "namquill.limits.toml"
+CELLS = ("cdac", "tgate", "drv")
+
+# 0.1 LSB of a 1.5 V reference over 512
+TENTH_LSB_MV = 0.1 * 1500 / 512
+
+# figure: (least, greatest)
+BUDGETS = {
+    "unit_drv": {
+        "err_up_mv": (-TENTH_LSB_MV, TENTH_LSB_MV),
+        "err_down_mv": (-TENTH_LSB_MV, TENTH_LSB_MV),
+        # 1 % of the 3.84 pC that a full MSB step takes from VREF
+        "q_cross_fc": (-40, 40),
+        "droop_high_mv": (-TENTH_LSB_MV, TENTH_LSB_MV),
+        "droop_low_mv": (-TENTH_LSB_MV, TENTH_LSB_MV),
+    },
+    "unit_tgate": {
+        "err_in_up_mv": (-TENTH_LSB_MV, TENTH_LSB_MV),
+        "err_in_down_mv": (-TENTH_LSB_MV, TENTH_LSB_MV),
+        "err_in_mid_lo_mv": (-TENTH_LSB_MV, TENTH_LSB_MV),
+        "err_in_mid_hi_mv": (-TENTH_LSB_MV, TENTH_LSB_MV),
+        "err_top_high_mv": (-TENTH_LSB_MV, TENTH_LSB_MV),
+        "err_top_low_mv": (-TENTH_LSB_MV, TENTH_LSB_MV),
+        "droop_top_high_mv": (-TENTH_LSB_MV, TENTH_LSB_MV),
+        "droop_top_low_mv": (-TENTH_LSB_MV, TENTH_LSB_MV),
+        "droop_first_cycle_mv": (-TENTH_LSB_MV, TENTH_LSB_MV),
+    },
+    "unit_cdac": {
+        "c_array_pf": (5.12 * 0.99, 5.12 * 1.01),
+        "units_b9": (256 * 0.995, 256 * 1.005),
+        "units_b1": (0.995, 1.005),
+    },
+}
+
+RUNS = [("unit_drv", "tt"), ("unit_drv", "ss_cold"),
+        ("unit_tgate", "tt"), ("unit_tgate", "ss_cold"), ("unit_tgate", "ff_hot"),
+        ("unit_cdac", "tt")]
+
+
+# ------------------------------------------------------------------------------
+# Deck assembly
+# ------------------------------------------------------------------------------
+
+def corner(name):
+    for entry in tomllib.loads(LIMITS.read_text())["corner"]:
+        if entry["name"] == name:
+            return entry
+    raise KeyError(name)
+
+
+def cell_text(cell):
+    path = ROOT / "build" / "cells" / f"{cell}.spice"
+    if not path.is_file():
+        pytest.fail(f"{path} is missing; run 'make netlists' first")
+    text = path.read_text().replace("**.subckt", ".subckt").replace("**.ends", ".ends")
+    return re.sub(r"^\.end\s*$", "", text, flags=re.M)
+
+
+def deck(bench, corner_name):
+    # The kit's plain corner section stands in for signoff's header, so the
+    # capacitors stay nominal at every corner here.
+    settings = corner(corner_name)
+    library = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    params = " ".join(f"{key}={value}" for key, value in
+                      {"vdd": settings["vdd"], **settings.get("params", {})}.items())
+    body = (ROOT / "benches" / f"{bench}.sp").read_text().split("\n", 1)[1]
+    return "\n".join([f"{bench} at {corner_name}", f".lib {library} {settings['process']}",
+                      f".temp {settings['temp']}", f".param {params}",
+                      *(cell_text(cell) for cell in CELLS), body])
+
+
+def figures(log):
+    return {name.lower(): float(value)
+            for name, value in re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$", log, re.M)}
+
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("bench,corner_name", RUNS, ids=[f"{b}-{c}" for b, c in RUNS])
+def test_unit_bench_within_budget(bench, corner_name):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+    with tempfile.TemporaryDirectory(prefix=f"{bench}_") as folder:
+        path = Path(folder) / f"{bench}.sp"
+        path.write_text(deck(bench, corner_name))
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder,
+                                capture_output=True, text=True, timeout=120)
+    log = result.stdout + result.stderr
+    assert result.returncode == 0, log[-3000:]
+    assert not re.search(r"^\s*error", log, re.M | re.I), log[-3000:]
+
+    found = figures(log)
+    misses = []
+    for name, (least, greatest) in BUDGETS[bench].items():
+        if name not in found:
+            misses.append(f"{name} not printed")
+        elif not least <= found[name] <= greatest:
+            misses.append(f"{name} = {found[name]:g}, outside {least:g} to {greatest:g}")
+    assert misses == []
