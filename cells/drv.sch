@@ -204,14 +204,14 @@ T {series p stack raises NG slowly,
 parallel n drop it fast (n output off first)} 860 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 0 0 0 {name=MPO
 L=0.35
-W=4
+W=12
 nf=1
 mult=1
-ad=1.16
-pd=8.58
-as=1.16
-ps=8.58
-nrd=0.0725 nrs=0.0725
+ad=3.48
+pd=24.58
+as=3.48
+ps=24.58
+nrd=0.0242 nrs=0.0242
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
@@ -238,10 +238,12 @@ C {devices/lab_pin.sym} 1380 200 0 0 {name=lMNO_1380_200 lab=NG}
 C {devices/lab_pin.sym} 1420 170 0 1 {name=lMNO_1420_170 lab=OUT}
 C {devices/lab_pin.sym} 1420 230 0 1 {name=lMNO_1420_230 lab=VSS}
 C {devices/lab_pin.sym} 1420 200 0 1 {name=lMNO_1420_200 lab=VSS}
-T {4 / 0.35: the MSB group settles to 0.3 mV of VREF in 117 ns
-at ss_cold (budget 417 ns). L = 0.35 because the three-state
-gate sits only 0.12 V above VREF at 1.62 V, where 2 / 0.15 let
-a three-state MSB plate drift 3.7 mV/us at ff and 85 C} 1520 -40 0 0 0.2 0.2 {}
+T {12 / 0.35: about the on-resistance of the 1 / 0.15 pull-down, so the
+P and N top plates, whose bottom plates are driven in complement, see
+equal driver impedance while the comparator kicks them. At 4 / 0.35 a
+10 mV common-mode kick came out 4 mV differential. L = 0.35 because
+the three-state gate sits only 0.12 V above VREF at 1.62 V, where
+2 / 0.15 let a three-state MSB plate drift 3.7 mV/us at ff and 85 C} 1520 -40 0 0 0.2 0.2 {}
 T {1 / 0.15: the same step down takes 37 ns at ss_cold} 1520 190 0 0 0.2 0.2 {}
 C {devices/capa.sym} 200 450 0 0 {name=CWZB
 m=1

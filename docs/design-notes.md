@@ -48,6 +48,17 @@ reset near 7 kOhm at VCM.
 above VREF there, and a 2/0.15 device let an MSB plate drift 3.7 mV/us. The output pMOS is 4/0.35, and
 drifts 0.0013 mV/us.
 
+**Codes one LSB long at 0.57 and 0.95 of full scale.** The first whole-converter runs gave codes 24,
+219, 804 and 999 where 25, 220, 803 and 998 are ideal, at every corner (convert, six levels, four
+corners, schematic). The residues on the top plates were right to 0.01 mV, but during the tenth
+decision at 0.95 of full scale a -1.65 mV input turned into +2.4 mV within 0.5 ns of the clock edge.
+The comparator's common-mode kickback of about 10 mV met unequal bottom-plate impedances, because the
+P and N arrays are driven in complement and the driver's 4/0.35 pull-up was about three times weaker
+than its 1/0.15 pull-down, so the P top plate fell further than the N top plate. The pull-up is now
+12/0.35, close to the pull-down's on-resistance, and every code at tt is the ideal one (largest error
+0.34 LSB, the quantisation itself). The drivers' unit bench still meets its settling, crossbar and
+three-state drift budgets.
+
 ## 3. Conversion controller and co-simulation
 
 **Corrupted outputs from a 34-bit vector.** With all controller outputs in one 34-bit vector, smp
