@@ -25,8 +25,41 @@ it through a kit buffer on the logic rail VDDD.
 
 ## 2. Results
 
-The table below gives each row of the specification with the figure of the run named beside it.
-RESULTS_TABLE
+The table below gives each row of the specification with its worst figure over the locked corners
+(tt, ss_cold, ss_hot, ff_hot). Every figure comes from one run, the CI run of commit 6aa7d52 on
+2026-12-25 (`.ci/run` on a clean clone, `signoff run signoff/namquill.toml`, 4 min 45 s on 8 cores,
+verdict SIGNOFF OPEN). All figures are from schematic netlists with junction areas and estimated wire
+loads. None is extracted yet, because the comparator core is not drawn.
+
+| Row | Limit | Figure | Worst at | Source |
+|---|---|---|---|---|
+| comp_hold_current | at most 100 nA | 1.69 nA | ff_hot | schematic |
+| comp_delay | at most 5 ns | 2.40 ns | ss_hot | schematic |
+| comp_noise | at most 800 uV rms | 381 uV rms | ss_hot | schematic, .noise estimate |
+| comp_noise_stretch | at most 500 uV rms | 381 uV rms | ss_hot | schematic, .noise estimate |
+| comp_offset_sigma | at most 8 mV | 2.50 mV | tt, 30 samples | schematic |
+| dc_code_error_tt | within 2 LSB | 0.34 LSB | tt, ±0.57 of full scale | schematic transistors |
+| dc_code_error | within 3 LSB | 0.90 LSB | ss_hot, +0.95 of full scale | schematic transistors |
+| power | at most 20 uW | 3.40 uW | tt, -0.95 of full scale | schematic transistors |
+| sndr | at least 56 dB | not measured | | model not built yet |
+| sndr_stretch | at least 59 dB | not measured | | model not built yet |
+| model_agreement | within 1 LSB | not measured | | model not built yet |
+| logic_bench, logic_reset | 0 | not measured | | cocotb bench not built yet |
+| flow_violations, flow_slack_slow, flow_slack_fast | 0, at least 0 ns | not measured | | flow script not built yet |
+
+The six DC levels convert at the typical corner as listed below, from the same run. The ideal centre
+is 512 vin / VREF + 511.5, and the error is the distance of the code from it.
+
+| vin (V) | Code | Ideal centre | Error (LSB) |
+|---:|---:|---:|---:|
+| -1.425 | 25 | 25.10 | 0.10 |
+| -0.855 | 220 | 219.66 | 0.34 |
+| -0.285 | 414 | 414.22 | 0.22 |
+| 0.285 | 609 | 608.78 | 0.22 |
+| 0.855 | 803 | 803.34 | 0.34 |
+| 1.425 | 998 | 997.90 | 0.10 |
+
+At the other corners the codes are the same, except 997 at ss_hot for 1.425 V.
 
 ## 3. Pins
 
@@ -85,7 +118,14 @@ The sign-off command `signoff` is a tool this project needs and does not contain
 of the specification at the locked corners (tt, ss_cold, ss_hot and ff_hot) and prints a verdict as
 its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
 the pending list `signoff/pending`, which CI prints, and which holds every row not yet met with its
-best figure and every part of the specification not built yet.
+best figure and every part of the specification not built yet. The error model, the cocotb bench,
+the OpenROAD flow of the controller, the drawn comparator core and the four planted faults are not
+built yet, so their rows stand there.
+
+The pytest suite checks the DAC groups (m equal to mult, 5.12 pF a side), the switch and driver unit
+benches, the comparator benches' measurements on behavioural stand-ins, the controller's sequence in a
+digital-only d_cosim run, and the convert bench's decoding. `make ron` sweeps the switch on-resistance
+at ss_cold and records it in `docs/switch-ron.md`.
 
 ## 7. Repository
 

@@ -30,3 +30,7 @@ The table below follows the signal path.
 |---|---|---|---|---|
 | C1 | The first-stage nodes held through 10 MOhm cannot carry the current that discharges them, so .noise solves another state | The binding noise row and both SNDR rows rest on a wrong figure | Each node is held by a source through a large inductor, and the bench fails when the .noise operating point differs from the transient's mid-window state | comp_noise |
 | C2 | Held current measured after one decision polarity lets a switch gated from its own node pass | A branch holding tens of uA escapes the row | comp_hold measures after a +1 mV and a -1 mV decision, each primed with the opposite sign, and reports the larger | comp_hold |
+
+For C2, a run at tt with one switch gated from its own first-stage node showed that this fault breaks
+the +1 mV decision itself, so Q never rises, 96 uA flows after both decisions, and comp_hold gives no
+figure, which fails the row. The run was made on a scratch copy of the cell and is not part of CI.
