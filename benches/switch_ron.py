@@ -129,7 +129,7 @@ def run_sweep(netlist_path, cell, corner, pdk_root, folder):
     deck = Path(folder) / "switch_ron.sp"
     deck.write_text(build_deck(subckt_text(netlist_path.read_text(), cell), cell, corner, library))
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
-                            capture_output=True, text=True, timeout=300)
+                            capture_output=True, text=True)
     log = result.stdout + result.stderr
     (Path(folder) / "switch_ron.log").write_text(log)
     if result.returncode != 0 or "error" in log.lower():

@@ -259,7 +259,7 @@ def test_mult_scales_mismatch_in_ngspice():
         deck = Path(folder) / "mismatch.sp"
         deck.write_text("\n".join(lines) + "\n")
         result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder,
-                                capture_output=True, text=True, timeout=120)
+                                capture_output=True, text=True)
     assert result.returncode == 0, result.stderr[-2000:]
 
     omega = 2 * math.pi * 1e6

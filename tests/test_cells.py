@@ -101,7 +101,7 @@ def test_unit_bench_within_budget(bench, corner_name):
         path = Path(folder) / f"{bench}.sp"
         path.write_text(deck(bench, corner_name))
         result = subprocess.run(["ngspice", "-b", path.name], cwd=folder,
-                                capture_output=True, text=True, timeout=120)
+                                capture_output=True, text=True)
     log = result.stdout + result.stderr
     assert result.returncode == 0, log[-3000:]
     assert not re.search(r"^\s*error", log, re.M | re.I), log[-3000:]

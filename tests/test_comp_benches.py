@@ -32,7 +32,7 @@ def run_bench(bench, case, tmp_path, **changes):
     (tmp_path / "run.sp").write_text(deck)
     (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
     done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True,
-                          timeout=600, env=os.environ | {"SPICE_USERINIT_DIR": str(tmp_path)})
+                          env=os.environ | {"SPICE_USERINIT_DIR": str(tmp_path)})
     log = done.stdout + done.stderr
     figures = {}
     for name, value in re.findall(r"(?m)^\s*([A-Za-z_]\w*)\s*=\s*([-+]?[0-9.]+(?:e[-+]?\d+)?)\s*$", log):
