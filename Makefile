@@ -62,9 +62,11 @@ pending:
 # Design runs
 # ------------------------------------------------------------------------------
 
-# six DC levels at the typical corner, code against ideal
+# six DC levels at the typical corner, code against ideal. signoff sim exits
+# non-zero while model_agreement has no figure, because the error model is
+# not built yet, so that status is ignored here and the rows are printed.
 demo: build
-	signoff sim $(CONFIG) convert --corner tt --at vin=-1.425,-0.855,-0.285,0.285,0.855,1.425
+	-signoff sim $(CONFIG) convert --corner tt --at vin=-1.425,-0.855,-0.285,0.285,0.855,1.425
 
 # input and top-plate switch on-resistance at ss_cold, recorded in docs
 ron: netlists

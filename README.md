@@ -102,7 +102,9 @@ the first nine decisions find B and the tenth raises the P array's extra unit al
 Namquill needs the machine's sky130A kit under `$PDK_ROOT`, ngspice 45 with XSPICE, xschem, Verilator,
 Icarus Verilog and the sign-off command `signoff`. On a fresh machine, the first command below converts
 the six DC levels of the specification at the typical corner and prints each code beside its ideal
-centre, and the second passes the tests and the sign-off.
+centre, and the second passes the tests and the sign-off. The first also prints the row
+model_agreement as not measured, because the error model is not built yet, and make reports that
+status as ignored.
 
 ```
 make setup demo
