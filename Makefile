@@ -6,12 +6,12 @@ SHELL        := /bin/bash
 PYTHON       ?= python3
 XSCHEMRC     := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIG       := signoff/namquill.toml
-CELLS        := comparator cdac tgate drv
+CELLS        := comparator cdac tgate drv topsw
 NETLISTS     := $(CELLS:%=build/cells/%.spice)
 COSIM        := build/cosim/sar_cosim.so
 RTL          := rtl/sar_cosim.sv rtl/sar_ctrl.sv
 
-.PHONY: all setup build netlists cosim check pytest signoff pending demo ron clean
+.PHONY: all setup build netlists cosim layout check pytest signoff pending demo ron clean
 
 all: build
 
@@ -35,6 +35,17 @@ build/cells/%.spice: cells/%.sch cells/%.sym
 	@grep -q '^\*\*\.subckt $* ' $@ || { cat $(@D)/$*.xschem.log; rm -f $@; exit 1; }
 
 cosim: $(COSIM)
+
+# drawn comparator core, GDS under build/layout only
+MAGICRC      := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/comparator.gds
+
+build/layout/comparator.gds: layout/comparator.tcl
+	@mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > $(@D)/comparator.magic.log 2>&1 \
+	    || { cat $(@D)/comparator.magic.log; exit 1; }
+	@test -s $@ || { cat $(@D)/comparator.magic.log; exit 1; }
 
 $(COSIM): $(RTL) rtl/build_cosim.sh
 	bash rtl/build_cosim.sh $(abspath $(@D)) $(abspath $(RTL))

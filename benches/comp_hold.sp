@@ -4,9 +4,13 @@ comp_hold: comparator supply current with the clock held in evaluate
 * ==============================================================================
 
 * Decisions at 100 ns (-1 mV, priming), 250 ns (+1 mV) and 1500 ns (-1 mV).
-* CLK stays high for 1.15 us after each measured decision. Each input drives
+* CLK stays high for 1.15 us after each measured clock edge. Each input drives
 * 1 kOhm onto 5.12 pF of DAC top plate plus 0.3 pF of parasitics per side.
 * The comparator has its own supply, the kit inverter loads another.
+*
+* The held current is averaged 1.005 to 1.105 us after the clock edge, which
+* is at least 1 us after any decision within the 5 ns delay limit. A decision
+* that never comes still gives a figure, the current of the state it sticks in.
 
 .param vstep = 1m
 .csparam vsupply = {vdd}
@@ -45,31 +49,38 @@ xlq   q  0 0 vddl vddl yq  sky130_fd_sc_hd__inv_1
 xlqb  qb 0 0 vddl vddl yqb sky130_fd_sc_hd__inv_1
 
 .control
-save v(q) i(vdd)
+save v(clk) v(q) i(vdd)
 tran 100p 2650n
 
-* ---- measured Q edges
+* ---- measured clock edges
 let vhalf = vsupply/2
-meas tran t_q_pos when v(q)=$&vhalf rise=1 td=250n
-meas tran t_q_neg when v(q)=$&vhalf fall=1 td=1500n
+meas tran t_clk_pos when v(clk)=$&vhalf rise=2
+meas tran t_clk_neg when v(clk)=$&vhalf rise=3
 
-* ---- held current, 1.0 to 1.1 us after each edge
-let from_pos = t_q_pos+1u
-let to_pos   = t_q_pos+1.1u
-let from_neg = t_q_neg+1u
-let to_neg   = t_q_neg+1.1u
+* ---- held current, 1.005 to 1.105 us after each edge
+let from_pos = t_clk_pos+1.005u
+let to_pos   = t_clk_pos+1.105u
+let from_neg = t_clk_neg+1.005u
+let to_neg   = t_clk_neg+1.105u
 meas tran i_pos avg i(vdd) from=$&from_pos to=$&to_pos
 meas tran i_neg avg i(vdd) from=$&from_neg to=$&to_neg
+meas tran q_pos find v(q) at=$&from_pos
+meas tran q_neg find v(q) at=$&from_neg
 
-let t_edge_pos_ns  = t_q_pos*1e9
-let t_edge_neg_ns  = t_q_neg*1e9
-let i_hold_pos_na  = -i_pos*1e9
-let i_hold_neg_na  = -i_neg*1e9
-let i_hold_na      = i_hold_pos_na
+let t_edge_pos_ns   = t_clk_pos*1e9
+let t_edge_neg_ns   = t_clk_neg*1e9
+let t_window_pos_ns = from_pos*1e9
+let t_window_neg_ns = from_neg*1e9
+let q_pos_v         = q_pos
+let q_neg_v         = q_neg
+let i_hold_pos_na   = -i_pos*1e9
+let i_hold_neg_na   = -i_neg*1e9
+let i_hold_na       = i_hold_pos_na
 if i_hold_neg_na > i_hold_pos_na
   let i_hold_na = i_hold_neg_na
 end
-print t_edge_pos_ns t_edge_neg_ns i_hold_pos_na i_hold_neg_na i_hold_na
+print t_edge_pos_ns t_edge_neg_ns t_window_pos_ns t_window_neg_ns q_pos_v q_neg_v
+print i_hold_pos_na i_hold_neg_na i_hold_na
 .endc
 
 .end

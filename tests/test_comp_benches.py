@@ -83,11 +83,24 @@ def test_hold_takes_the_larger_polarity(tmp_path, positive, negative):
     assert figures["i_hold_na"] == pytest.approx(70, rel=0.02)
 
 
-def test_hold_fails_when_q_never_moves(tmp_path):
+def test_hold_window_follows_the_clock_edge(tmp_path):
+    figures, log = run_bench("comp_hold", "comp_standin.spice", tmp_path)
+    assert figures["t_edge_pos_ns"] == pytest.approx(251, abs=0.1)
+    assert figures["t_edge_neg_ns"] == pytest.approx(1501, abs=0.1)
+    assert figures["t_window_pos_ns"] == pytest.approx(1256, abs=0.1)
+    assert figures["t_window_neg_ns"] == pytest.approx(2506, abs=0.1)
+    assert figures["q_pos_v"] == pytest.approx(1.8, abs=0.05)
+    assert figures["q_neg_v"] == pytest.approx(0, abs=0.05)
+
+
+def test_hold_gives_the_stuck_current_when_q_never_moves(tmp_path):
     figures, log = run_bench("comp_hold", "comp_standin.spice", tmp_path,
-                             standin_ta="3u", standin_tb="3u")
-    assert failed(log)
-    assert "i_hold_na" not in figures
+                             standin_ta="3u", standin_tb="3u", standin_ipos="90n", standin_ineg="20n")
+    assert not failed(log)
+    assert figures["q_pos_v"] == pytest.approx(0, abs=0.05)
+    assert figures["i_hold_pos_na"] == pytest.approx(20, rel=0.02)
+    assert figures["i_hold_neg_na"] == pytest.approx(20, rel=0.02)
+    assert figures["i_hold_na"] == pytest.approx(20, rel=0.02)
 
 
 # ------------------------------------------------------------------------------
