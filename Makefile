@@ -11,7 +11,7 @@ NETLISTS     := $(CELLS:%=build/cells/%.spice)
 COSIM        := build/cosim/sar_cosim.so
 RTL          := rtl/sar_cosim.sv rtl/sar_ctrl.sv
 
-.PHONY: all setup build netlists cosim layout check pytest signoff pending demo ron clean
+.PHONY: all setup build netlists cosim layout check pytest signoff pending demo ron noise-devices clean
 
 all: build
 
@@ -82,6 +82,10 @@ demo: build
 # input and top-plate switch on-resistance at ss_cold, recorded in docs
 ron: netlists
 	$(PYTHON) benches/switch_ron.py --corner ss_cold --out docs/switch-ron.md
+
+# input-pair currents at the .noise state against the transient, schematic only
+noise-devices: netlists
+	$(PYTHON) benches/noise_devices.py
 
 clean:
 	rm -rf build

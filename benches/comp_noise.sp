@@ -16,10 +16,14 @@ comp_noise: comparator input-referred noise estimate over the integration window
 * For .noise, CLK is held high and each first-stage node is held at its
 * mid-window voltage by a source through 1e9 H, which is stiff at DC and open
 * at every noise frequency. The run fails if that operating point is off the
-* transient's mid-window state by more than 5 mV on fn or fp or 20 % on either
-* input-pair drain current. The transient current includes the displacement
-* current of the switch gates as fn and fp slew, 10 to 11 % at the four corners.
-*
+* transient's mid-window state by more than 5 mV on fn or fp, or by more than
+* 15 mV on the pair's sources sn and sp or on the tail node. With the pair's
+* gates at vcm, 15 mV on its source is about a 20 % change in its current
+* (the schematic showed 8.5 mV for 10 % at tt). The transient state differs
+* by 5 to 10 mV at the four corners, because the displacement current of the
+* switch gates adds to the pair current as fn and fp slew. Only nets that the
+* layout labels are read, because the extracted netlist renumbers devices.
+
 * S_in is read at 10 MHz, in the white region above the flicker corner (under
 * 1 MHz) and far below 1 / T_int. Each input drives 1 kOhm onto 5.12 pF of DAC
 * top plate plus 0.3 pF of parasitics, and the noise source sits at the INP pin
@@ -79,7 +83,7 @@ lhold_fp  hfp1  xdut.fp  1e9
 
 .control
 save v(clk) v(xdut.fn) v(xdut.fp) v(xdut.outp) v(xdut.outn)
-+ @m.xdut.xm1.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xm2.msky130_fd_pr__nfet_01v8_lvt[id]
++ v(xdut.sn) v(xdut.sp) v(xdut.tail)
 tran 5p 300n 0 20p
 
 * ---- integration window
@@ -95,10 +99,11 @@ let t_int = t_stop-t_start
 let t_mid = (t_start+t_stop)/2
 
 * ---- mid-window state
-meas tran fn_mid  find v(xdut.fn) at=$&t_mid
-meas tran fp_mid  find v(xdut.fp) at=$&t_mid
-meas tran id1_mid find @m.xdut.xm1.msky130_fd_pr__nfet_01v8_lvt[id] at=$&t_mid
-meas tran id2_mid find @m.xdut.xm2.msky130_fd_pr__nfet_01v8_lvt[id] at=$&t_mid
+meas tran fn_mid   find v(xdut.fn)   at=$&t_mid
+meas tran fp_mid   find v(xdut.fp)   at=$&t_mid
+meas tran sn_mid   find v(xdut.sn)   at=$&t_mid
+meas tran sp_mid   find v(xdut.sp)   at=$&t_mid
+meas tran tail_mid find v(xdut.tail) at=$&t_mid
 
 * ---- operating point with CLK high and the nodes held
 alterparam phase=1
@@ -106,26 +111,28 @@ alterparam hold_fn=$&fn_mid
 alterparam hold_fp=$&fp_mid
 reset
 op
-let fn_error  = abs(v(xdut.fn)-tran1.fn_mid)
-let fp_error  = abs(v(xdut.fp)-tran1.fp_mid)
-let id1_error = abs(@m.xdut.xm1.msky130_fd_pr__nfet_01v8_lvt[id]/tran1.id1_mid-1)
-let id2_error = abs(@m.xdut.xm2.msky130_fd_pr__nfet_01v8_lvt[id]/tran1.id2_mid-1)
-let id1_mid_ua = tran1.id1_mid*1e6
-let id2_mid_ua = tran1.id2_mid*1e6
-let id1_op_ua  = @m.xdut.xm1.msky130_fd_pr__nfet_01v8_lvt[id]*1e6
-let id2_op_ua  = @m.xdut.xm2.msky130_fd_pr__nfet_01v8_lvt[id]*1e6
-print id1_mid_ua id1_op_ua id2_mid_ua id2_op_ua fn_error fp_error
-if fn_error > 5e-3
+let fn_error_mv   = 1e3*abs(v(xdut.fn)-tran1.fn_mid)
+let fp_error_mv   = 1e3*abs(v(xdut.fp)-tran1.fp_mid)
+let sn_error_mv   = 1e3*abs(v(xdut.sn)-tran1.sn_mid)
+let sp_error_mv   = 1e3*abs(v(xdut.sp)-tran1.sp_mid)
+let tail_error_mv = 1e3*abs(v(xdut.tail)-tran1.tail_mid)
+let i_hold_fn_ua  = 1e6*i(lhold_fn)
+let i_hold_fp_ua  = 1e6*i(lhold_fp)
+print fn_error_mv fp_error_mv sn_error_mv sp_error_mv tail_error_mv i_hold_fn_ua i_hold_fp_ua
+if fn_error_mv > 5
   echo "Error: fn at the .noise operating point is more than 5 mV off its mid-window value"
 end
-if fp_error > 5e-3
+if fp_error_mv > 5
   echo "Error: fp at the .noise operating point is more than 5 mV off its mid-window value"
 end
-if id1_error > 0.2
-  echo "Error: the INP device current at the .noise operating point is more than 20 % off its mid-window value"
+if sn_error_mv > 15
+  echo "Error: sn at the .noise operating point is more than 15 mV off its mid-window value"
 end
-if id2_error > 0.2
-  echo "Error: the INN device current at the .noise operating point is more than 20 % off its mid-window value"
+if sp_error_mv > 15
+  echo "Error: sp at the .noise operating point is more than 15 mV off its mid-window value"
+end
+if tail_error_mv > 15
+  echo "Error: tail at the .noise operating point is more than 15 mV off its mid-window value"
 end
 
 * ---- input-referred density and the estimate

@@ -136,4 +136,12 @@ def test_noise_of_a_known_resistor_over_a_known_window(tmp_path):
 
 def test_noise_rejects_an_operating_point_off_the_transient(tmp_path):
     figures, log = run_bench("comp_noise", "comp_standin_noise.spice", tmp_path, standin_drift=1)
-    assert re.search(r"(?m)^Error: the INP device current", log)
+    for net in ("sn", "sp", "tail"):
+        assert re.search(rf"(?m)^Error: {net} at the .noise operating point", log)
+    assert not re.search(r"(?m)^Error: f[np] at", log)
+
+
+@pytest.mark.parametrize("drift, caught", [(0.2, False), (0.4, True)])
+def test_noise_state_tolerance_sits_between_10_and_20_mV(tmp_path, drift, caught):
+    figures, log = run_bench("comp_noise", "comp_standin_noise.spice", tmp_path, standin_drift=drift)
+    assert bool(re.search(r"(?m)^Error: sn at the .noise operating point", log)) == caught

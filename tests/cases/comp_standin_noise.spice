@@ -5,8 +5,8 @@
 * The first-stage nodes fall at 1 V/ns while CLK is high and the second-stage
 * outputs rise once they pass 0.6 V, so the window from 0.95 VDD is 1.1 ns at
 * 1.8 V. The only noise source is the 10 kOhm resistor in series with INP.
-* standin_drift = 1 moves the pair bias after 200 ns, so the .noise operating
-* point no longer matches the transient.
+* standin_drift = 1 moves the pair's source and tail nodes by 50 mV after
+* 200 ns, so the .noise operating point no longer matches the transient.
 
 .subckt comparator VDD VSS CLK INP INN Q QB
 
@@ -24,10 +24,10 @@ rnoise   INP   g    10k
 egain    e     0    g INN 1000
 rgain    e     fn   1g noisy=0
 
-* ---- input pair stand-ins for the current check
-bbias    bias  0    v = 0.8+standin_drift*0.2/(1+exp(-(time-200n)/1n))
-xm1      VDD   bias VSS VSS sky130_fd_pr__nfet_01v8_lvt
-xm2      VDD   bias VSS VSS sky130_fd_pr__nfet_01v8_lvt
+* ---- pair source and tail nodes for the state check
+bsn      sn    0    v = 0.30+standin_drift*0.05/(1+exp(-(time-200n)/1n))
+bsp      sp    0    v = 0.30+standin_drift*0.05/(1+exp(-(time-200n)/1n))
+btail    tail  0    v = 0.27+standin_drift*0.05/(1+exp(-(time-200n)/1n))
 
 * ---- second stage and outputs
 bout_p   outp  0    v = 1.8/(1+exp((v(fn)-0.6)/0.005))
@@ -35,11 +35,6 @@ bout_n   outn  0    v = 1.8/(1+exp((v(fp)-0.6)/0.005))
 bq       Q     0    v = v(outp)
 bqb      QB    0    v = v(outn)
 
-.ends
-
-.subckt sky130_fd_pr__nfet_01v8_lvt d g s b
-msky130_fd_pr__nfet_01v8_lvt d g s b standin_nmos w=1u l=1u
-.model standin_nmos nmos level=1 vto=0.5 kp=100u
 .ends
 
 .subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y
