@@ -11,7 +11,7 @@ NETLISTS     := $(CELLS:%=build/cells/%.spice)
 COSIM        := build/cosim/sar_cosim.so
 RTL          := rtl/sar_cosim.sv rtl/sar_ctrl.sv
 
-.PHONY: all setup build netlists cosim layout check pytest signoff pending demo ron noise-devices clean
+.PHONY: all setup build netlists cosim layout check pytest signoff pending demo ron noise-devices mismatch clean
 
 all: build
 
@@ -86,6 +86,10 @@ ron: netlists
 # input-pair currents at the .noise state against the transient, schematic only
 noise-devices: netlists
 	$(PYTHON) benches/noise_devices.py
+
+# six DC levels at tt over ten fixed mismatch seeds, recorded in docs
+mismatch: build
+	$(PYTHON) benches/mismatch.py --samples 10 --out docs/mismatch-codes.md
 
 clean:
 	rm -rf build
