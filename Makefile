@@ -11,7 +11,7 @@ NETLISTS     := $(CELLS:%=build/cells/%.spice)
 COSIM        := build/cosim/sar_cosim.so
 RTL          := rtl/sar_cosim.sv rtl/sar_ctrl.sv
 
-.PHONY: all setup build netlists cosim layout check pytest signoff pending demo ron noise-devices mismatch clean
+.PHONY: all setup build netlists cosim layout check pytest signoff pending demo ron noise-devices mismatch crossings clean
 
 all: build
 
@@ -90,6 +90,11 @@ noise-devices: netlists
 # six DC levels at tt over ten fixed mismatch seeds, recorded in docs
 mismatch: build
 	$(PYTHON) benches/mismatch.py --samples 10 --out docs/mismatch-codes.md
+
+# the four crossings of the specification's ranges, recorded in docs
+crossings: build
+	-signoff run signoff/crossings.toml
+	$(PYTHON) benches/crossings_table.py --out docs/crossings.md
 
 clean:
 	rm -rf build
