@@ -11,7 +11,7 @@ NETLISTS     := $(CELLS:%=build/cells/%.spice)
 COSIM        := build/cosim/sar_cosim.so
 RTL          := rtl/sar_cosim.sv rtl/sar_ctrl.sv
 
-.PHONY: all setup build netlists cosim layout check pytest signoff pending demo ron noise-devices mismatch crossings clean
+.PHONY: all setup build netlists cosim layout layout-plot check pytest signoff pending demo ron noise-devices mismatch crossings clean
 
 all: build
 
@@ -22,7 +22,7 @@ all: build
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
-build: netlists cosim
+build: netlists cosim layout
 
 netlists: $(NETLISTS)
 
@@ -43,9 +43,16 @@ layout: build/layout/comparator.gds
 
 build/layout/comparator.gds: layout/comparator.tcl
 	@mkdir -p $(@D)
+	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > $(@D)/comparator.magic.log 2>&1 \
 	    || { cat $(@D)/comparator.magic.log; exit 1; }
 	@test -s $@ || { cat $(@D)/comparator.magic.log; exit 1; }
+
+# picture of the drawn core, committed with this generator
+layout-plot: docs/comparator-layout.png
+
+docs/comparator-layout.png: build/layout/comparator.gds layout/plot_layout.py
+	klayout -zz -r layout/plot_layout.py -rd gds=$< -rd png=$@
 
 $(COSIM): $(RTL) rtl/build_cosim.sh
 	bash rtl/build_cosim.sh $(abspath $(@D)) $(abspath $(RTL))

@@ -12,7 +12,6 @@ T {first stage} 160 -680 0 0 0.4 0.4 {}
 T {clock} 1260 -680 0 0 0.4 0.4 {}
 T {second stage} 160 20 0 0 0.4 0.4 {}
 T {NOR latch} 1260 20 0 0 0.4 0.4 {}
-T {estimated wire loads} 160 600 0 0 0.4 0.4 {}
 T {M3 and M4 must be gated from the opposite first-stage node, so the losing branch opens
 once the decision is made. Gated from its own node, a switch holds tens of uA in evaluate.} 160 -20 0 0 0.25 0.25 {}
 T {The first stage runs from clkd, so it integrates with its tail fully on
@@ -549,39 +548,3 @@ C {devices/lab_pin.sym} 1780 440 0 0 {name=l113 sig_type=std_logic lab=QB}
 C {devices/lab_pin.sym} 1820 410 2 0 {name=l114 sig_type=std_logic lab=Q}
 C {devices/lab_pin.sym} 1820 470 2 0 {name=l115 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1820 440 2 0 {name=l116 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 200 700 0 0 {name=C3 m=1 value=2f}
-C {devices/lab_pin.sym} 200 670 2 0 {name=l117 sig_type=std_logic lab=fn}
-C {devices/lab_pin.sym} 200 730 2 0 {name=l118 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 330 700 0 0 {name=C4 m=1 value=2f}
-C {devices/lab_pin.sym} 330 670 2 0 {name=l119 sig_type=std_logic lab=fp}
-C {devices/lab_pin.sym} 330 730 2 0 {name=l120 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 460 700 0 0 {name=C5 m=1 value=1f}
-C {devices/lab_pin.sym} 460 670 2 0 {name=l121 sig_type=std_logic lab=sn}
-C {devices/lab_pin.sym} 460 730 2 0 {name=l122 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 590 700 0 0 {name=C6 m=1 value=1f}
-C {devices/lab_pin.sym} 590 670 2 0 {name=l123 sig_type=std_logic lab=sp}
-C {devices/lab_pin.sym} 590 730 2 0 {name=l124 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 720 700 0 0 {name=C7 m=1 value=1f}
-C {devices/lab_pin.sym} 720 670 2 0 {name=l125 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 720 730 2 0 {name=l126 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 850 700 0 0 {name=C8 m=1 value=1f}
-C {devices/lab_pin.sym} 850 670 2 0 {name=l127 sig_type=std_logic lab=clkb}
-C {devices/lab_pin.sym} 850 730 2 0 {name=l128 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 980 700 0 0 {name=C9 m=1 value=1f}
-C {devices/lab_pin.sym} 980 670 2 0 {name=l129 sig_type=std_logic lab=clkd}
-C {devices/lab_pin.sym} 980 730 2 0 {name=l130 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 1110 700 0 0 {name=C10 m=1 value=1f}
-C {devices/lab_pin.sym} 1110 670 2 0 {name=l131 sig_type=std_logic lab=t2}
-C {devices/lab_pin.sym} 1110 730 2 0 {name=l132 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 1240 700 0 0 {name=C11 m=1 value=1f}
-C {devices/lab_pin.sym} 1240 670 2 0 {name=l133 sig_type=std_logic lab=outp}
-C {devices/lab_pin.sym} 1240 730 2 0 {name=l134 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 1370 700 0 0 {name=C12 m=1 value=1f}
-C {devices/lab_pin.sym} 1370 670 2 0 {name=l135 sig_type=std_logic lab=outn}
-C {devices/lab_pin.sym} 1370 730 2 0 {name=l136 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 1500 700 0 0 {name=C13 m=1 value=0.5f}
-C {devices/lab_pin.sym} 1500 670 2 0 {name=l137 sig_type=std_logic lab=nqb}
-C {devices/lab_pin.sym} 1500 730 2 0 {name=l138 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 1630 700 0 0 {name=C14 m=1 value=0.5f}
-C {devices/lab_pin.sym} 1630 670 2 0 {name=l139 sig_type=std_logic lab=nq}
-C {devices/lab_pin.sym} 1630 730 2 0 {name=l140 sig_type=std_logic lab=VSS}
