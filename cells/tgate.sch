@@ -8,7 +8,7 @@ T {=============================================================================
 tgate.sch   Low-Vt transmission gate with its own S inverter
 ==============================================================================} -60 -360 0 0 0.3 0.3 {}
 T {Low-Vt because regular-Vt gates go dead near 0.9 V at ss_cold.
-One size for all 22 switches, set by the MSB group (2.56 pF through 1 kOhm).
+One size for all 20 input switches, set by the MSB group (2.56 pF through 1 kOhm).
 Worst on-resistance about 11 kOhm at ss_cold against a budget of 56 kOhm.} -60 -250 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -40 -200 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -40 -180 0 0 {name=p2 lab=VSS}
@@ -53,9 +53,8 @@ C {devices/lab_pin.sym} 680 0 0 0 {name=lMP_680_0 lab=SB}
 C {devices/lab_pin.sym} 720 30 0 1 {name=lMP_720_30 lab=B}
 C {devices/lab_pin.sym} 720 -30 0 1 {name=lMP_720_m30 lab=A}
 C {devices/lab_pin.sym} 720 0 0 1 {name=lMP_720_0 lab=VDD}
-T {8 / 1 lvt: the long channel holds leakage down while the top plate
-sits above VDD at ss corners (4 / 0.35 leaks 77 nA at ss_hot),
-and 8 um keeps the top-plate reset near 7 kOhm at VCM} 640 60 0 0 0.2 0.2 {}
+T {8 / 1 lvt: carries the inputs above about 0.9 V. L = 1 is longer
+than an input switch needs, and the gate still meets its budget} 640 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 250 0 0 {name=MNI
 L=0.15
 W=0.42

@@ -25,8 +25,16 @@ XSP1 VDD VSS VINP BP1 SMP tgate
 XSP0 VDD VSS VINP BP0 SMP tgate
 
 * bottom-plate drivers, three-state while sampling
-XDP9 VDD VSS VREF DP9 SMP BP9 drv
-XDP8 VDD VSS VREF DP8 SMP BP8 drv
+* B9, B8 and B7 carry 64 units a driver. With one driver each, B9 was dragged
+* through the floating top plate and lifted it 0.37 V above VDD at ss_hot. Eight
+* and four drivers hold the top plate no better than four and two, but a faster
+* MSB edge pulls the middle groups further below ground (0.55 V at ff_hot).
+XDP9A VDD VSS VREF DP9 SMP BP9 drv
+XDP9B VDD VSS VREF DP9 SMP BP9 drv
+XDP9C VDD VSS VREF DP9 SMP BP9 drv
+XDP9D VDD VSS VREF DP9 SMP BP9 drv
+XDP8A VDD VSS VREF DP8 SMP BP8 drv
+XDP8B VDD VSS VREF DP8 SMP BP8 drv
 XDP7 VDD VSS VREF DP7 SMP BP7 drv
 XDP6 VDD VSS VREF DP6 SMP BP6 drv
 XDP5 VDD VSS VREF DP5 SMP BP5 drv
@@ -37,7 +45,7 @@ XDP1 VDD VSS VREF DP1 SMP BP1 drv
 XDP0 VDD VSS VREF DP0 SMP BP0 drv
 
 * top-plate reset to VCM
-XTP VDD VSS VCM TOPP SMPT tgate
+XTP VDD VSS VCM TOPP SMPT topsw
 
 * ---- N array ----------------------------------------------------------------
 
@@ -57,8 +65,13 @@ XSN1 VDD VSS VINN BN1 SMP tgate
 XSN0 VDD VSS VINN BN0 SMP tgate
 
 * bottom-plate drivers, three-state while sampling
-XDN9 VDD VSS VREF DN9 SMP BN9 drv
-XDN8 VDD VSS VREF DN8 SMP BN8 drv
+* counts as in the P array
+XDN9A VDD VSS VREF DN9 SMP BN9 drv
+XDN9B VDD VSS VREF DN9 SMP BN9 drv
+XDN9C VDD VSS VREF DN9 SMP BN9 drv
+XDN9D VDD VSS VREF DN9 SMP BN9 drv
+XDN8A VDD VSS VREF DN8 SMP BN8 drv
+XDN8B VDD VSS VREF DN8 SMP BN8 drv
 XDN7 VDD VSS VREF DN7 SMP BN7 drv
 XDN6 VDD VSS VREF DN6 SMP BN6 drv
 XDN5 VDD VSS VREF DN5 SMP BN5 drv
@@ -69,7 +82,7 @@ XDN1 VDD VSS VREF DN1 SMP BN1 drv
 XDN0 VDD VSS VREF DN0 SMP BN0 drv
 
 * top-plate reset to VCM
-XTN VDD VSS VCM TOPN SMPT tgate
+XTN VDD VSS VCM TOPN SMPT topsw
 
 * ---- Comparator ----------------------------------------------------------------
 
@@ -83,8 +96,8 @@ XCMP VDD VSS CKC TOPN TOPP CMP CMPB comparator
 CWVINP VINP VSS 20f
 CWVINN VINN VSS 20f
 * bottom-plate strap from switch and driver to the array
-CWBP9 BP9 VSS 3f
-CWBP8 BP8 VSS 3f
+CWBP9 BP9 VSS 6f
+CWBP8 BP8 VSS 4f
 CWBP7 BP7 VSS 3f
 CWBP6 BP6 VSS 3f
 CWBP5 BP5 VSS 3f
@@ -93,8 +106,8 @@ CWBP3 BP3 VSS 3f
 CWBP2 BP2 VSS 3f
 CWBP1 BP1 VSS 3f
 CWBP0 BP0 VSS 3f
-CWBN9 BN9 VSS 3f
-CWBN8 BN8 VSS 3f
+CWBN9 BN9 VSS 6f
+CWBN8 BN8 VSS 4f
 CWBN7 BN7 VSS 3f
 CWBN6 BN6 VSS 3f
 CWBN5 BN5 VSS 3f
@@ -107,11 +120,11 @@ CWBN0 BN0 VSS 3f
 CWTOPP TOPP VSS 5f
 CWTOPN TOPN VSS 5f
 * control nets from the logic buffers
-CWSMP SMP VSS 60f
+CWSMP SMP VSS 70f
 CWSMPT SMPT VSS 15f
 CWCKC CKC VSS 10f
-CWDP9 DP9 VSS 4f
-CWDP8 DP8 VSS 4f
+CWDP9 DP9 VSS 8f
+CWDP8 DP8 VSS 6f
 CWDP7 DP7 VSS 4f
 CWDP6 DP6 VSS 4f
 CWDP5 DP5 VSS 4f
@@ -120,8 +133,8 @@ CWDP3 DP3 VSS 4f
 CWDP2 DP2 VSS 4f
 CWDP1 DP1 VSS 4f
 CWDP0 DP0 VSS 4f
-CWDN9 DN9 VSS 4f
-CWDN8 DN8 VSS 4f
+CWDN9 DN9 VSS 8f
+CWDN8 DN8 VSS 6f
 CWDN7 DN7 VSS 4f
 CWDN6 DN6 VSS 4f
 CWDN5 DN5 VSS 4f

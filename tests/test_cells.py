@@ -1,5 +1,5 @@
 # ==============================================================================
-# test_cells.py   Unit benches of cdac, tgate and drv against their budgets
+# test_cells.py   Unit benches of cdac, tgate, drv and topsw against budgets
 # ==============================================================================
 
 import os
@@ -14,7 +14,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "namquill.limits.toml"
-CELLS = ("cdac", "tgate", "drv")
+CELLS = ("cdac", "tgate", "drv", "topsw")
 
 # 0.1 LSB of a 1.5 V reference over 512
 TENTH_LSB_MV = 0.1 * 1500 / 512
@@ -34,8 +34,12 @@ BUDGETS = {
         "err_in_down_mv": (-TENTH_LSB_MV, TENTH_LSB_MV),
         "err_in_mid_lo_mv": (-TENTH_LSB_MV, TENTH_LSB_MV),
         "err_in_mid_hi_mv": (-TENTH_LSB_MV, TENTH_LSB_MV),
+    },
+    "unit_topsw": {
         "err_top_high_mv": (-TENTH_LSB_MV, TENTH_LSB_MV),
         "err_top_low_mv": (-TENTH_LSB_MV, TENTH_LSB_MV),
+        # common mode on both plates, about twice the ff_hot step
+        "inject_mv": (-35, 0),
         "droop_top_high_mv": (-TENTH_LSB_MV, TENTH_LSB_MV),
         "droop_top_low_mv": (-TENTH_LSB_MV, TENTH_LSB_MV),
         "droop_first_cycle_mv": (-TENTH_LSB_MV, TENTH_LSB_MV),
@@ -47,8 +51,16 @@ BUDGETS = {
     },
 }
 
+# Fast devices at 1.62 V and 85 C lie outside the locked corners, and there the
+# open top-plate switch sees the highest plate above the lowest supply.
+CROSSINGS = {
+    "ff_low_supply_hot": {"process": "ff", "vdd": 1.62, "temp": 85, "params": {"vref": 1.5, "vcm": 1.0}},
+}
+
 RUNS = [("unit_drv", "tt"), ("unit_drv", "ss_cold"),
         ("unit_tgate", "tt"), ("unit_tgate", "ss_cold"), ("unit_tgate", "ff_hot"),
+        ("unit_topsw", "tt"), ("unit_topsw", "ss_cold"), ("unit_topsw", "ss_hot"),
+        ("unit_topsw", "ff_hot"), ("unit_topsw", "ff_low_supply_hot"),
         ("unit_cdac", "tt")]
 
 
@@ -57,6 +69,8 @@ RUNS = [("unit_drv", "tt"), ("unit_drv", "ss_cold"),
 # ------------------------------------------------------------------------------
 
 def corner(name):
+    if name in CROSSINGS:
+        return CROSSINGS[name]
     for entry in tomllib.loads(LIMITS.read_text())["corner"]:
         if entry["name"] == name:
             return entry

@@ -1,0 +1,77 @@
+Namquill unit_topsw
+* ==============================================================================
+* unit_topsw.sp   Top-plate switch reset, injection and hold droop
+* ==============================================================================
+
+vvdd vdd 0 {vdd}
+vcm  cms 0 {vcm}
+
+* ---- reset from both ends of the swing ------------------------------------------
+vst  sts 0 pwl(0 0 100n 0 102n {vdd})
+rst  sts st 100
+rcmh cms cmh 1k
+rcml cms cml 1k
+xsth vdd 0 cmh toph st topsw
+xstl vdd 0 cml topl st topsw
+xcth toph 0 0 0 0 0 0 0 0 0 0 cdac
+xctl topl 0 0 0 0 0 0 0 0 0 0 cdac
+.ic v(toph)=1.75 v(topl)=0.25
+
+* ---- hold: reset, open, then push the top plate up or down ------------------------
+rcmd cms cmd 1k
+vso  sos 0 pwl(0 {vdd} 300n {vdd} 302n 0)
+rso  sos so 100
+vbu  bus 0 pwl(0 0.75 500n 0.75 502n 1.5)
+vbd  bds 0 pwl(0 0.75 500n 0.75 502n 0)
+rbu  bus bu 1k
+rbd  bds bd 1k
+xshu vdd 0 cmd topu so topsw
+xshd vdd 0 cmd topd so topsw
+xcu  topu bu bu bu bu bu bu bu bu bu bu cdac
+xcd  topd bd bd bd bd bd bd bd bd bd bd cdac
+
+* first decision at 0.95 of full scale, held for one bit cycle
+vbf  bfs 0 pwl(0 0.75 500n 0.75 502n 1.4625)
+rbf  bfs bf 1k
+xshf vdd 0 cmd topf so topsw
+xcf  topf bf bf bf bf bf bf bf bf bf bf cdac
+
+.control
+set num_threads=1
+save v(toph) v(topl) v(topu) v(topd) v(topf) v(cms)
+tran 1n 10000n
+
+* reset, 1.25 us after the switch closes
+meas tran v_toph find v(toph) at=1352n
+meas tran v_topl find v(topl) at=1352n
+meas tran v_cm   find v(cms)  at=1352n
+let err_top_high_mv = 1000 * (v_toph - v_cm)
+let err_top_low_mv  = 1000 * (v_cm - v_topl)
+print err_top_high_mv err_top_low_mv
+
+* time to 0.1 LSB (0.293 mV)
+meas tran t_top_high_s trig at=102n targ v(toph) val=1.000293 td=102n fall=1
+meas tran t_top_low_s  trig at=102n targ v(topl) val=0.999707 td=102n rise=1
+
+* step left on the plate as the switch opens, before the bottom plates move
+meas tran v_open_a find v(topu) at=290n
+meas tran v_open_b find v(topu) at=450n
+let inject_mv = 1000 * (v_open_b - v_open_a)
+print inject_mv
+
+* droop over one conversion, 8.75 us
+meas tran v_u_a find v(topu) at=1000n
+meas tran v_u_b find v(topu) at=9750n
+meas tran v_d_a find v(topd) at=1000n
+meas tran v_d_b find v(topd) at=9750n
+let droop_top_high_mv = 1000 * (v_u_b - v_u_a)
+let droop_top_low_mv  = 1000 * (v_d_b - v_d_a)
+print droop_top_high_mv droop_top_low_mv
+
+* droop over the first bit cycle, 833 ns
+meas tran v_f_a find v(topf) at=600n
+meas tran v_f_b find v(topf) at=1433n
+let droop_first_cycle_mv = 1000 * (v_f_b - v_f_a)
+print droop_first_cycle_mv
+.endc
+.end

@@ -1,0 +1,30 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -40 -20 40 -20 {}
+L 4 -40 20 40 20 {}
+L 4 -40 -20 -40 20 {}
+L 4 40 -20 40 20 {}
+L 4 -60 0 -40 0 {}
+L 4 40 0 60 0 {}
+L 4 0 -40 0 -20 {}
+L 4 0 20 0 40 {}
+L 4 -20 -40 -20 -20 {}
+B 5 -2.5 -42.5 2.5 -37.5 {name=VDD dir=inout}
+B 5 -2.5 37.5 2.5 42.5 {name=VSS dir=inout}
+B 5 -62.5 -2.5 -57.5 2.5 {name=A dir=inout}
+B 5 57.5 -2.5 62.5 2.5 {name=B dir=inout}
+B 5 -22.5 -42.5 -17.5 -37.5 {name=S dir=in}
+T {@symname} -30 -10 0 0 0.2 0.2 {}
+T {@name} 45 -35 0 0 0.2 0.2 {}
+T {VDD} 5 -35 0 0 0.15 0.15 {}
+T {VSS} 5 25 0 0 0.15 0.15 {}
+T {A} -55 -15 0 0 0.15 0.15 {}
+T {B} 48 -15 0 0 0.15 0.15 {}
+T {S} -35 -35 0 0 0.15 0.15 {}

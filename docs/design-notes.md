@@ -59,6 +59,37 @@ than its 1/0.15 pull-down, so the P top plate fell further than the N top plate.
 0.34 LSB, the quantisation itself). The drivers' unit bench still meets its settling, crossbar and
 three-state drift budgets.
 
+**Top plate lifted 0.37 V above VDD by the first drive.** Every group had one drv, so the 2.56 pF B9
+plate had the driver of a 10 fF plate. When SMP fell into the first trial word at +0.95 of full scale,
+nine groups of the N array rose while BN9 should stay at 0, BN9 was dragged up through the floating top
+plate, and TOPN rose 0.31 to 0.38 V above VDD (plate_swing on the previous core, ss_cold and ss_hot).
+The top-plate switch then took 7.9 fC at ss_hot and 40.6 fC at the crossing (ff, 1.62 V, 85 C, high
+passives), and the code was 997 at ss_hot. B9, B8 and B7 now have four, two and one drivers, 64 units a
+driver, and the top plates stay within 55 mV of their bounds at every corner.
+
+**Scaled drive drags the middle groups below ground.** With 8, 4 and 2 drivers on B9, B8 and B7 the
+top plate stayed within 55 mV of its bound at every corner, but the bottom plates went 0.45 to 0.55 V
+below ground at the step where B9 falls and B8 rises (plate_swing, four corners, schematic
+comparator). Eight pull-downs drop B9 within 0.5 ns while B8's pull-up waits about 1 ns on its slower
+NAND pre-drive, so the top plate falls by the MSB's whole share and drags B8 and the held groups with
+it. A held group moves by about its driver's on-resistance times the current through its capacitor,
+which the driver's overdrive sets and the driver count does not. With 4, 2 and 1 drivers the bottom
+plates still go 250 to 370 mV beyond their rails against the 100 mV budget. A driver pull-down of 0.85
+and of 1.2 um (against 1 um) raised the worst last-decision kickback from 0.33 to 0.71 and 0.52 mV
+without mending this, so drv is unchanged, and the excursion stands in the pending list.
+
+**Top-plate reset slewed in weak inversion at ss_cold.** The first topsw, with a 16/0.5 high-Vt pMOS,
+gave codes 26 and 997 at ss_cold (convert, -1.425 and +1.425 V). When SMP rises, the bottom plates kick
+a top plate 0.55 V above VCM. With VCM on its source the low-Vt nMOS is then in weak inversion and
+carries about 1 uA, and the 0.5 um high-Vt pMOS is weak between 1.1 and 1.3 V, so TOPP was still
+1.6 mV off VCM at the sampling instant. The unit bench missed it, because it uses nominal capacitors
+and starts the plate at rest. With the pMOS at 0.18 um, 0.06 mV is left at ss_cold and the codes are
+25 and 998. plate_swing prints this error as reset_mv.
+
+**Top-plate leakage at the crossing with L = 0.15.** A 16/0.15 high-Vt pMOS leaks 0.42 nA with the
+plate 0.09 V above a 1.62 V supply at ff and 85 C, and the plate drooped 0.49 mV over a conversion
+held there (unit_topsw). At L = 0.18 the droop is 0.16 mV and the reset keeps a sixfold margin.
+
 ## 3. Conversion controller and co-simulation
 
 **Corrupted outputs from a 34-bit vector.** With all controller outputs in one 34-bit vector, smp
@@ -82,3 +113,38 @@ bare `.so` when given only `.sv` sources. The build script judges the result by 
 in batch mode, so ngspice ran the analysis twice. The controller's state carried over into the second
 analysis, whose measures replaced the first ones (code 864 for an ideal 608.8 at tt, 0.285 V). The deck
 now has no `.control` block, and the bench fails if any measure is printed twice.
+
+## 5. Comparator layout
+
+Figures in this section come from `signoff extract signoff/comparator.toml comparator` and from
+`signoff run signoff/comparator.toml` on the drawn core (`make layout`).
+
+**Devices drawn without contacts.** The kit's device generators read the current box in the current
+units. With Magic set to microns they skipped every contact ("Mcon width must be at least 0.17um") and
+gave devices with no metal. The script switches to internal units and parks the box at the origin
+while a generator runs.
+
+**Diffusion off its placed position.** A generator centres the cell's bounding box, which includes
+the gate contact on one side only, so the diffusion sits 0.155 um (nMOS) or 0.18 um (pMOS) off the
+cell origin. The first draw pushed M19's diffusion into the VSS tap (diff/tap.3) and left gate wires
+off their contacts (met1.2, met1.6). The offset is applied when placing. Two-finger devices alternate
+their gate contacts top and bottom, which broke licon.14 beside the VDD tap, so M14 is drawn as two
+single fingers.
+
+**MIM plate too close to the clock line.** The bottom-plate metal3 of a MIM capacitor must keep
+1.2 um from other metal3 (capm.2b_a), and the capacitor 1.34 um (capm.11). The first placement left
+the plate 0.48 um from the clkd line. The capacitors are turned 90 degrees, which narrows them to
+3.4 um and gives 1.25 um. Magic's orientation 90 is clockwise (r270 in GDS), and the wrong one left
+the top plates open in LVS and failed met4.2, so the script uses 270.
+
+**Unbalanced extraction on mirrored nets.** The first clean extraction gave fn 0.30 fF to CLK with
+nothing matching it on fp, 1.16 fF from outp to QB against 0.42 fF from outn to Q (track order in
+the gate channel), 0.16 fF more from sn to VSS than from sp (the MIM plates off-centre), and 1.55 fF
+from fn to INP against 1.29 fF from fp to INN (order of the crossing gate tracks). CLK is now labelled
+on its gate link and needs no track, the channel tracks are in mirror order about the middle one, the
+plates are centred on the array, and the switch gate tracks run opposite to the load gate tracks.
+fn and fp carry 18.52 and 18.46 fF, outp and outn 6.09 and 6.13 fF.
+
+**Delay past its 2 ns design target.** The drawn fn and fp wiring (about 18.5 fF against the 2 fF
+estimate) adds about 0.55 ns at tt. comp_delay on the extracted core gives 2.09 ns at tt and 3.07 ns
+at ss_hot, inside the 5 ns limit of the specification but past the architecture's 2 ns target.
