@@ -11,7 +11,7 @@ NETLISTS     := $(CELLS:%=build/cells/%.spice)
 COSIM        := build/cosim/sar_cosim.so
 RTL          := rtl/sar_cosim.sv rtl/sar_ctrl.sv
 
-.PHONY: all setup build netlists cosim layout layout-plot check pytest signoff pending demo ron noise-devices mismatch crossings clean
+.PHONY: all setup build netlists cosim layout layout-plot check pytest signoff pending demo ron noise-devices mismatch crossings kickback clean
 
 all: build
 
@@ -102,6 +102,10 @@ mismatch: build
 crossings: build
 	-signoff run signoff/crossings.toml
 	$(PYTHON) benches/crossings_table.py --out docs/crossings.md
+
+# kickback at every corner and crossing, read from the last sign-off runs
+kickback:
+	$(PYTHON) benches/kick_table.py --out docs/kickback.md
 
 clean:
 	rm -rf build

@@ -3,7 +3,9 @@
 ## 1. Scope
 
 The plan of the architecture was reviewed against the specification before any circuit was built, and
-a second reading of the plan added two cases on the comparator benches. Each finding below is kept as
+a second reading of the plan added two cases on the comparator benches. The first cut was then read
+as netlists and waveforms and run at three crossings of the specification's ranges, and the plan as
+changed for it was read once more (sections 4 and 5). Each finding below is kept as
 the failing case, its fix, and the test or run that covers it in this project. A finding whose part is
 not built yet is marked pending, with the reason, and stands in the pending list of the sign-off.
 
@@ -34,3 +36,21 @@ The table below follows the signal path.
 For C2, a run at tt with one switch gated from its own first-stage node showed that this fault breaks
 the +1 mV decision itself, so Q never rises, 96 uA flows after both decisions, and comp_hold gives no
 figure, which fails the row. The run was made on a scratch copy of the cell and is not part of CI.
+
+## 4. Review of the first cut
+
+| Id | Failing case | Severity | Fix | Test or run that covers it |
+|---|---|---|---|---|
+| F1 | Every group had the same driver, so the first drive after sampling dragged the MSB plate through the floating top plate and lifted a top plate 0.3 to 0.43 V above VDD, where the top-plate switch took 8 to 20 fC | Code 997 at ss_hot and 996 at (ff, 1.62 V, 85 C) | B9, B8 and B7 have four, two and one drivers (64 units a driver), and the top-plate switch is its own cell, topsw | plate_swing (excursion_mv, charge_loss_fc) in the sign-off at every corner and crossing, and dc_code_error at every corner and crossing |
+| F2 | comp_noise probed the input-pair devices by name, which the extracted netlist renumbers | Noise rows, and through them both SNDR rows, without a figure | comp_noise judges its held state on the labelled nets fn, fp, sn, sp and tail, and the device-current check is the schematic-only target `make noise-devices` | comp_noise on the extracted comparator at every corner and crossing |
+| F3 | The drivers' kickback match holds at one supply only, so the differential top-plate shift after CKC rises follows vin by up to 0.87 mV | Code-dependent error up to 0.3 LSB | Measured after F1 at every corner and crossing, to be taken as the model's systematic offset | plate_swing (kick_first_mv, kick_last_mv and their _minus twins); the model's use of it is pending with the model |
+
+## 5. Review of the updated plan
+
+| Id | Failing case | Severity | Fix | Test or run that covers it |
+|---|---|---|---|---|
+| U1 | A low-Vt top-plate pMOS leaks 18 to 30 nA with the plate at VCM + 0.71 V above a 1.62 V supply | 15 to 25 fC lost a bit cycle | topsw with a high-Vt pMOS (16/0.18) beside a low-Vt nMOS (100/0.15) | unit_topsw in pytest at four corners and one crossing, and in signoff/crossings.toml; charge_loss_fc in plate_swing |
+| U2 | The crossings left out passives against transistors | Top plate highest and noise worst outside every run | Four crossings with res and cap high or low against ff and ss | signoff/crossings.toml, recorded by `make crossings` in docs/crossings.md |
+| U3 | The crossings would simulate a bare comparator schematic once the drawn core loses its wire loads | Crossing figures on the wrong netlist | Every configuration that simulates the comparator gives it the same layout key | signoff/namquill.toml and signoff/crossings.toml, each with the comparator's layout |
+| U4 | A planted switch-gate swap was caught only because comp_hold's edge measure found nothing | Fault counted by a missing value, its current never printed | comp_hold averages 1.005 to 1.105 us after the clock edge and prints both polarities | The fault comp_gate_swap in signoff/comparator.toml, caught by comp_hold_current through its value (65 to 112 uA) |
+
