@@ -6,22 +6,14 @@
 import argparse
 import csv
 import json
-import subprocess
 import sys
 import tomllib
 from datetime import date
 from pathlib import Path
 
+from records import commit
+
 ROOT = Path(__file__).resolve().parent.parent
-
-
-def commit():
-    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                           capture_output=True, text=True)
-    if head.returncode != 0:
-        return "an unknown commit"
-    return head.stdout.strip() + (" with uncommitted changes" if dirty.stdout.strip() else "")
 
 
 def pivot(values, corners):

@@ -5,25 +5,17 @@
 
 import argparse
 import re
-import subprocess
 import sys
 import tomllib
 from datetime import date
 from pathlib import Path
 
+from records import commit
+
 ROOT = Path(__file__).resolve().parent.parent
 FIGURES = ["kick_first_mv", "kick_last_mv", "kick_first_minus_mv", "kick_last_minus_mv"]
 # corners of each configuration, the locked ones in its limits file
 CONFIGS = {"namquill": "signoff/namquill.limits.toml", "crossings": "signoff/crossings.toml"}
-
-
-def commit():
-    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                           capture_output=True, text=True)
-    if head.returncode != 0:
-        return "an unknown commit"
-    return head.stdout.strip() + (" with uncommitted changes" if dirty.stdout.strip() else "")
 
 
 def figures_of(log):

@@ -11,6 +11,8 @@ import sys
 from datetime import date
 from pathlib import Path
 
+from records import commit
+
 ROOT = Path(__file__).resolve().parent.parent
 LEVELS = [-1.425, -0.855, -0.285, 0.285, 0.855, 1.425]
 RUNS = ROOT / "build" / "signoff" / "namquill.sim.convert" / "spec" / "convert"
@@ -26,15 +28,6 @@ def code_of(folder):
         return None
     found = re.search(r"(?m)^code = (\d+)$", log.read_text())
     return int(found[1]) if found else None
-
-
-def commit():
-    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                           capture_output=True, text=True)
-    if head.returncode != 0:
-        return "an unknown commit"
-    return head.stdout.strip() + (" with uncommitted changes" if dirty.stdout.strip() else "")
 
 
 def main():
