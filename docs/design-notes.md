@@ -74,9 +74,49 @@ comparator). Eight pull-downs drop B9 within 0.5 ns while B8's pull-up waits abo
 NAND pre-drive, so the top plate falls by the MSB's whole share and drags B8 and the held groups with
 it. A held group moves by about its driver's on-resistance times the current through its capacitor,
 which the driver's overdrive sets and the driver count does not. With 4, 2 and 1 drivers the bottom
-plates still go 250 to 370 mV beyond their rails against the 100 mV budget. A driver pull-down of 0.85
-and of 1.2 um (against 1 um) raised the worst last-decision kickback from 0.33 to 0.71 and 0.52 mV
-without mending this, so drv is unchanged, and the excursion stands in the pending list.
+plates still went 250 to 510 mV beyond their rails against the 100 mV budget (plate_swing, four
+corners and four crossings). A driver pull-down of 0.85 and of 1.2 um (against 1 um) raised the worst
+last-decision kickback from 0.33 to 0.71 and 0.52 mV without mending this.
+
+**Bottom plates dragged past their rails at bit changes.** With the fast output pair, the falling
+group's pull-down turned on before the rising group's pull-up, so the top plate moved within a
+nanosecond and pulled the floating group and the held groups beyond their rails. Slow gate ramps alone
+cannot mend this, because the skew between the pull-up and pull-down dead zones grows with the ramp.
+drv now moves the plate through a helper pair, a small switch next to OUT in series with a current
+limiter to each rail (about 17 uA up and 16 uA down at tt), and the output pair turns on afterwards
+through gate ramps of 50 to 100 ns. The two helper currents must be about equal, so that a falling B9
+with a rising B8 leaves the top plate still. A low-Vt pull-up limiter with its gate on VSS and a
+pull-down limiter with its gate on VREF keep their ratio within 0.9 to 1.3 over the corners. When SMP
+falls, the output gates share charge with ramp nodes that followed D during sampling, and MNX pulls
+PG to ground, so the output pair is on within a nanosecond. Ten variants were tried on scratch copies
+before this one met every budget. The largest excursion is now about 76 mV (plate_swing, ss_hot), and
+the converter power at tt rose from 3.8 to 6.0 uW.
+
+**Limiter with no model at ss.** At ss the kit's nfet_01v8 and pfet_01v8 at W = 0.42 um and L = 20 um
+give a negative Pclm, and ngspice stops. The limiters are 18 um long.
+
+**Ramp node jumped at the first instant.** With the D switch next to the ramp node, the limiter's
+channel charge was shared into the node at each edge, and KN reached 0.7 V within 2 ns (plate_swing,
+ff, 1.98 V, -20 C). The limiter now sits next to the node and the switch next to the rail.
+
+**Small plates pulled by a helper's channel charge.** A 2.5/1 pull-up helper with its gate next to OUT
+drew its channel charge from the plate and pulled the 10 fF groups 0.25 V below ground (plate_swing,
+tt). Only the small switches sit next to OUT.
+
+**Input-switch charge at the end of sampling.** When SMP falls, the 8/1 p input switches release their
+channel charge into the bottom plates. With slowly rising output gates the small N plates went 0.36 V
+above VREF (plate_swing, tt). The charge-sharing passes and MNX keep it to 72 mV at ff_hot.
+
+**Ramps from VREF charged the reference.** Ramp nodes charged from VREF put 303 fC into the reference
+during a fall (unit_drv q_cross_fc at ss_cold, budget 40 fC), and a limiter gate on VREF about 60 fC
+through its channel charge. The ramps are charged from VDD and their limiters' gates sit on VDD.
+
+**Three-state leakage of the p helper switch.** A 0.84/0.15 p helper switch, whose gate sits only
+0.12 V above VREF in three-state at 1.62 V, let a plate left at ground drift 1.05 mV in 1 us at (ff,
+1.62 V, 85 C) (unit_drv in signoff/crossings.toml, budget 0.29 mV). Longer switches (0.84/0.18 to
+2/0.35) leak less but were too weak at ss and cold, and let the plates go 110 to 230 mV beyond their
+rails (plate_swing at ss_cold and at ss, 1.98 V, -20 C). A 1.5/0.17 switch drifts 0.077 mV and keeps
+the excursion under 76 mV.
 
 **Top-plate reset slewed in weak inversion at ss_cold.** The first topsw, with a 16/0.5 high-Vt pMOS,
 gave codes 26 and 997 at ss_cold (convert, -1.425 and +1.425 V). When SMP rises, the bottom plates kick

@@ -41,7 +41,7 @@ figure, which fails the row. The run was made on a scratch copy of the cell and 
 
 | Id | Failing case | Severity | Fix | Test or run that covers it |
 |---|---|---|---|---|
-| F1 | Every group had the same driver, so the first drive after sampling dragged the MSB plate through the floating top plate and lifted a top plate 0.3 to 0.43 V above VDD, where the top-plate switch took 8 to 20 fC | Code 997 at ss_hot and 996 at (ff, 1.62 V, 85 C) | B9, B8 and B7 have four, two and one drivers (64 units a driver), and the top-plate switch is its own cell, topsw | plate_swing (excursion_mv, charge_loss_fc) in the sign-off at every corner and crossing, and dc_code_error at every corner and crossing |
+| F1 | Every group had the same driver, so the first drive after sampling dragged the MSB plate through the floating top plate and lifted a top plate 0.3 to 0.43 V above VDD, where the top-plate switch took 8 to 20 fC | Code 997 at ss_hot and 996 at (ff, 1.62 V, 85 C) | B9, B8 and B7 have four, two and one drivers (64 units a driver), each driver moves its plate first through a current-limited helper pair so that no plate is dragged past its rail, and the top-plate switch is its own cell, topsw | plate_swing (excursion_mv, charge_loss_fc) in the sign-off at every corner and crossing, and dc_code_error at every corner and crossing |
 | F2 | comp_noise probed the input-pair devices by name, which the extracted netlist renumbers | Noise rows, and through them both SNDR rows, without a figure | comp_noise judges its held state on the labelled nets fn, fp, sn, sp and tail, and the device-current check is the schematic-only target `make noise-devices` | comp_noise on the extracted comparator at every corner and crossing |
 | F3 | The drivers' kickback match holds at one supply only, so the differential top-plate shift after CKC rises follows vin by up to 0.87 mV | Code-dependent error up to 0.3 LSB | Measured after F1 at every corner and crossing, to be taken as the model's systematic offset | plate_swing (kick_first_mv, kick_last_mv and their _minus twins); the model's use of it is pending with the model |
 
