@@ -24,7 +24,9 @@ it through a kit buffer on the logic rail VDDD.
 ```
 
 Each array's B9, B8 and B7 groups have four, two and one drivers, 64 units a driver, and the smaller
-groups one each, so no plate is dragged by the others through its floating top plate. The top-plate
+groups one each. Each driver first moves its plate through a current-limited helper pair and turns its
+output pair on over 50 to 100 ns, so no plate is dragged past its rails by the others through the
+floating top plate. The top-plate
 switch topsw pairs a high-Vt pMOS with a wide low-Vt nMOS, so it stays off while the first decision
 holds a top plate above a 1.62 V supply. The comparator core is drawn (`layout/comparator.tcl`, below)
 and every bench simulates its extracted netlist. The DAC, switches and drivers are schematics.
@@ -34,9 +36,9 @@ and every bench simulates its extracted netlist. The DAC, switches and drivers a
 ## 2. Results
 
 The table below gives each row with its worst figure over the locked corners (tt, ss_cold, ss_hot,
-ff_hot). Every figure comes from one run, the CI run of commit 6f43712 on 2026-12-25 (`.ci/run` on a
-clean clone with an empty HOME, 9 min 40 s on 8 cores, 84 tests passed, verdicts SIGNOFF PASS for the
-comparator, SIGNOFF OPEN for the converter and for the crossings). The comparator rows are simulated
+ff_hot). Every figure comes from one run, the CI run of commit 844e575 on 2026-12-25 (`.ci/run` on a
+clean clone with an empty HOME, 21 min 44 s on 8 cores, 84 tests passed, verdicts SIGNOFF PASS for the
+comparator and for the crossings, SIGNOFF OPEN for the converter). The comparator rows are simulated
 on the drawn core's extracted netlist, and the DAC, switches, drivers and kit gates on their
 schematics with junction areas and estimated wire loads.
 
@@ -49,8 +51,8 @@ schematics with junction areas and estimated wire loads.
 | comp_offset_sigma | at most 8 mV | 3.38 mV | tt, 30 samples | extracted core, mismatch |
 | dc_code_error_tt | within 2 LSB | 0.66 LSB | tt, +0.57 of full scale | schematic, extracted comparator |
 | dc_code_error | within 3 LSB | 0.66 LSB | tt, ss_hot and ff_hot | schematic, extracted comparator |
-| power | at most 20 uW | 3.80 uW | tt, -0.95 of full scale | schematic, extracted comparator |
-| plate_excursion (architecture budget) | at most 100 mV | 369 mV, not met | ff_hot | schematic, extracted comparator |
+| power | at most 20 uW | 6.00 uW | tt, -0.95 of full scale | schematic, extracted comparator |
+| plate_excursion (architecture budget) | at most 100 mV | 75.5 mV | ss_hot | schematic, extracted comparator |
 | top_charge_loss (architecture budget) | at most 1.6 fC | 0.35 fC | ss_hot | schematic |
 | sndr | at least 56 dB | not measured | | model not built yet |
 | sndr_stretch | at least 59 dB | not measured | | model not built yet |
@@ -79,12 +81,16 @@ At the other corners the codes are the same, except 219 at ff_hot for -0.855 V a
 0.855 V.
 
 The four crossings of the specification's ranges (signoff/crossings.toml: ff and ss at 1.62 V and
-85 C and at 1.98 V and -20 C, each with high or low passives) give the same codes, with a worst code
-error of 0.66 LSB, a held current of at most 1.78 nA, a delay of at most 2.90 ns and a noise estimate
-of at most 353 uV, all on the extracted comparator. Every input switch, top-plate switch and driver
-unit figure there is within 0.1 LSB, and the top plates lose at most 0.35 fC a conversion. The bottom
-plates go up to 510 mV beyond their rails (ss, 1.98 V, -20 C), which stays open. docs/crossings.md,
-docs/kickback.md and docs/mismatch-codes.md record these runs.
+85 C and at 1.98 V and -20 C, each with high or low passives) give a worst code error of 0.66 LSB, a
+held current of at most 1.78 nA, a delay of at most 2.90 ns and a noise estimate of at most 353 uV,
+all on the extracted comparator. Every input switch, top-plate switch and driver unit figure there is
+within 0.1 LSB, no plate goes more than 67 mV beyond its rails, and the top plates lose at most
+0.35 fC a conversion. docs/crossings.md and docs/kickback.md record that run, and the last decision's
+kickback is at most 1.09 mV there. A convert run takes at most 187 CPU-s.
+
+docs/mismatch-codes.md records the six levels at tt over ten fixed mismatch seeds (sigma 0.74 to
+0.92 LSB, worst error 1.78 LSB, no failure). It was made at commit f0db79a, before the driver's helper
+pair, and has not been run again on the present driver.
 
 ## 3. Pins
 
@@ -157,7 +163,7 @@ The planted faults are patches in tests/faults/, applied by signoff to a copy. A
 input pair gated from its own first-stage node (schematic and layout alike) is caught by the held
 current, 65 to 112 uA, and an input-pair finger miswired in the layout alone is caught by LVS. The
 error model, the cocotb bench, the OpenROAD flow of the controller and the two planted faults that
-they carry are not built yet, so their rows stand in the pending list, beside the plate excursion.
+they carry are not built yet, so their rows stand in the pending list.
 
 The pytest suite checks the DAC groups (m equal to mult, 5.12 pF a side), the switch, top-plate switch
 and driver unit benches, the comparator benches' measurements on behavioural stand-ins, the
