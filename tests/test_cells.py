@@ -13,7 +13,8 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-LIMITS = ROOT / "signoff" / "namquill.limits.toml"
+# locked corners, then the crossings of the specification's ranges
+CORNER_FILES = (ROOT / "signoff" / "namquill.limits.toml", ROOT / "signoff" / "crossings.toml")
 CELLS = ("cdac", "tgate", "drv", "topsw")
 
 # 0.1 LSB of a 1.5 V reference over 512
@@ -51,16 +52,10 @@ BUDGETS = {
     },
 }
 
-# Fast devices at 1.62 V and 85 C lie outside the locked corners, and there the
-# open top-plate switch sees the highest plate above the lowest supply.
-CROSSINGS = {
-    "ff_low_supply_hot": {"process": "ff", "vdd": 1.62, "temp": 85, "params": {"vref": 1.5, "vcm": 1.0}},
-}
-
 RUNS = [("unit_drv", "tt"), ("unit_drv", "ss_cold"),
         ("unit_tgate", "tt"), ("unit_tgate", "ss_cold"), ("unit_tgate", "ff_hot"),
         ("unit_topsw", "tt"), ("unit_topsw", "ss_cold"), ("unit_topsw", "ss_hot"),
-        ("unit_topsw", "ff_hot"), ("unit_topsw", "ff_low_supply_hot"),
+        ("unit_topsw", "ff_hot"), ("unit_topsw", "ff_1v62_hot_high"),
         ("unit_cdac", "tt")]
 
 
@@ -69,11 +64,10 @@ RUNS = [("unit_drv", "tt"), ("unit_drv", "ss_cold"),
 # ------------------------------------------------------------------------------
 
 def corner(name):
-    if name in CROSSINGS:
-        return CROSSINGS[name]
-    for entry in tomllib.loads(LIMITS.read_text())["corner"]:
-        if entry["name"] == name:
-            return entry
+    for path in CORNER_FILES:
+        for entry in tomllib.loads(path.read_text())["corner"]:
+            if entry["name"] == name:
+                return entry
     raise KeyError(name)
 
 
