@@ -11,7 +11,7 @@ NETLISTS     := $(CELLS:%=build/cells/%.spice)
 COSIM        := build/cosim/sar_cosim.so
 RTL          := rtl/sar_cosim.sv rtl/sar_ctrl.sv
 
-.PHONY: all setup build netlists cosim layout layout-plot check pytest signoff pending demo ron noise-devices mismatch crossings kickback clean
+.PHONY: all setup build netlists cosim layout layout-plot check pytest signoff pending demo ron noise-devices mismatch model-spread logic flow plots crossings kickback clean
 
 all: build
 
@@ -80,11 +80,9 @@ pending:
 # Design runs
 # ------------------------------------------------------------------------------
 
-# six DC levels at the typical corner, code against ideal. signoff sim exits
-# non-zero while model_agreement has no figure, because the error model is
-# not built yet, so that status is ignored here and the rows are printed.
+# six DC levels at the typical corner, code against ideal and against the model
 demo: build
-	-signoff sim $(CONFIG) convert --corner tt --at vin=-1.425,-0.855,-0.285,0.285,0.855,1.425
+	signoff sim $(CONFIG) convert --corner tt --at vin=-1.425,-0.855,-0.285,0.285,0.855,1.425
 
 # input and top-plate switch on-resistance at ss_cold, recorded in docs
 ron: netlists
@@ -97,6 +95,22 @@ noise-devices: netlists
 # six DC levels at tt over ten fixed mismatch seeds, recorded in docs
 mismatch: build
 	$(PYTHON) benches/mismatch.py --samples 10 --out docs/mismatch-codes.md
+
+# the model's code spread under mismatch against the transistor record above
+model-spread: build
+	$(PYTHON) benches/model_spread.py --samples 10 --out docs/model-spread.md
+
+# the controller's cocotb bench in Icarus, outside the sign-off
+logic:
+	$(PYTHON) benches/logic_tb.py
+
+# the controller through the stock OpenROAD flow, run folder build/flow
+flow:
+	$(PYTHON) flow/logic_flow.py
+
+# datasheet plots from the last signoff run of $(CONFIG), committed with this generator
+plots:
+	$(PYTHON) benches/datasheet_plots.py --out docs/plots
 
 # the four crossings of the specification's ranges, recorded in docs
 crossings: build

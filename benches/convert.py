@@ -4,12 +4,16 @@
 # ==============================================================================
 
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model.corner import parameters  # noqa: E402
+from model.netlist import NetlistError  # noqa: E402
+from model.sar import dc_code, ideal_code  # noqa: E402
+from model.spice import SimulationError, measures, run  # noqa: E402
 COSIM = ROOT / "build" / "cosim" / "sar_cosim.so"
 
 T_CLK = 833.333e-9
@@ -22,8 +26,7 @@ INPUT_FLIP = FIRST_EDGE + 6            # -vin to vin, during the first conversio
 STOP = JUDGE + 0.1
 
 
-class BenchError(Exception):
-    pass
+BenchError = SimulationError
 
 
 # ------------------------------------------------------------------------------
@@ -106,25 +109,6 @@ def deck(header, netlist, vin):
 # Reading the run
 # ------------------------------------------------------------------------------
 
-MEASURE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)(\s|$)")
-FAILED = re.compile(r"^\s*(?:error: measure\s+(\S+)|\.?meas\w*\s+\w+\s+(\S+).*failed)", re.I)
-
-
-def measures(text):
-    found, failed = {}, []
-    for line in text.splitlines():
-        if bad := FAILED.match(line):
-            failed.append((bad[1] or bad[2]).lower())
-        elif match := MEASURE.match(line.lower()):
-            # a second analysis would find the controller's state left over from the first
-            if match[1] in found:
-                raise BenchError(f"{match[1]} is printed twice, so the deck ran more than one analysis")
-            found[match[1]] = float(match[2])
-    if failed:
-        raise BenchError(f"measure failed: {', '.join(failed)}")
-    return found
-
-
 def logic_level(volts, vdd, name):
     """1 or 0 for a bridged bit; a level between 10 % and 90 % of the rail is an error."""
     if volts >= 0.9 * vdd:
@@ -151,9 +135,13 @@ def code_error_lsb(code, vin, vref):
     return abs(code - ideal_centre(vin, vref))
 
 
-def power_uw(values, vdd, vref):
+def supply_uw(current, volts):
     # supply currents flow out of the sources' positive nodes, so ngspice reports them negative
-    return -(vdd * values["i_vdd"] + vref * values["i_vref"]) * 1e6
+    return -volts * current * 1e6
+
+
+def power_uw(values, vdd, vref):
+    return supply_uw(values["i_vdd"], vdd) + supply_uw(values["i_vref"], vref)
 
 
 # ------------------------------------------------------------------------------
@@ -182,13 +170,7 @@ def main():
     library.unlink(missing_ok=True)
     library.symlink_to(COSIM)
 
-    path = folder / "convert.sp"
-    path.write_text(deck(header, netlist, vin))
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / "convert.log").write_text(log)
-    if done.returncode != 0 or re.search(r"(?m)^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small", log):
-        raise BenchError(f"ngspice failed (exit {done.returncode}); see {folder / 'convert.log'}")
+    log = run(folder, "convert", deck(header, netlist, vin))
 
     values = measures(log)
     first = code_from(values, vdd, "_first")
@@ -199,12 +181,21 @@ def main():
     print(f"code_ideal = {ideal_centre(vin, vref):.3f}")
     print(f"code_error_lsb = {code_error_lsb(code, vin, vref):.4f}")
     print(f"power_uw = {power_uw(values, vdd, vref):.4f}")
+    print(f"power_vdd_uw = {supply_uw(values['i_vdd'], vdd):.4f}")
+    print(f"power_vref_uw = {supply_uw(values['i_vref'], vref):.4f}")
+
+    # error model in DC mode: this corner's blocks, no mismatch, no noise
+    found, _ = parameters(folder / "model", header, netlist, offset_code=ideal_code(vin, vref), noise=False)
+    model = dc_code(found, vin)
+    print(f"model_offset_mv = {found.offset_volts * 1e3:.4f}")
+    print(f"model_code = {model}")
+    print(f"agree_lsb = {abs(model - code)}")
     return 0
 
 
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (BenchError, KeyError, ValueError) as error:
+    except (SimulationError, NetlistError, KeyError, ValueError) as error:
         print(f"convert: {error}", file=sys.stderr)
         sys.exit(1)

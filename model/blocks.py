@@ -1,0 +1,229 @@
+# ==============================================================================
+# blocks.py   Block simulations that give the model its parameters
+# ==============================================================================
+
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+
+from .netlist import GROUPS
+from .spice import SimulationError, figures, measures, run
+
+ROOT = Path(__file__).resolve().parent.parent
+ANALOG = ROOT / "spice" / "sar_analog.spice"
+NOISE_DECK = ROOT / "benches" / "comp_noise.sp"
+
+PERIOD = 833.333e-9
+SETTLE_TIME = PERIOD / 2 - 2e-9      # D moves 1 ns after the edge, CKC rises half a period later
+MIM_SIGMA_UM = 0.0047                # kit MIM mismatch, relative, um over root area
+
+
+def opening(title, header, netlist):
+    return [title, f'.include "{Path(header).resolve()}"', f'.include "{Path(netlist).resolve()}"', ""]
+
+
+# ------------------------------------------------------------------------------
+# Array groups and top-plate parasitics
+# ------------------------------------------------------------------------------
+
+def capacitance(folder, header, netlist):
+    """Each group's value and the top plate's other capacitance, from one AC point.
+
+    The top plate carries the comparator input (clock low) and the open
+    top-plate switch, as in the converter. The switch and the comparator see
+    VCM, so their junctions sit where they do while converting.
+    """
+    senses = [f"s{port.lower()}" for port in GROUPS]
+    lines = opening("model capacitance: DAC groups and top-plate parasitics", header, netlist)
+    lines += [
+        "vvdd vdd 0 {vdd}",
+        "vref_cm cm 0 {vcm}",
+        "vtop top 0 dc {vcm} ac 1",
+        "xarray top " + " ".join(senses) + " cdac",
+    ]
+    lines += [f"v{sense} {sense} 0 0" for sense in senses]
+    lines += [
+        "xcomp vdd 0 0 cm top q qb comparator",
+        "xswitch vdd 0 cm top 0 topsw",
+        "",
+        ".control",
+        "ac lin 1 1meg 1meg",
+        "let omega = 2*pi*1e6",
+        "let c_top = -imag(i(vtop))/omega",
+    ]
+    lines += [f"let c_{sense} = imag(i(v{sense}))/omega" for sense in senses]
+    lines += ["print c_top " + " ".join(f"c_{sense}" for sense in senses), ".endc", ".end", ""]
+
+    values = figures(folder, "capacitance", "\n".join(lines), ["c_top"] + [f"c_{sense}" for sense in senses])
+    groups = np.array([values[f"c_{sense}"] for sense in senses])
+    parasitic = values["c_top"] - groups.sum()
+    if np.any(groups <= 0) or parasitic <= 0:
+        raise SimulationError(f"capacitance gave groups {groups} and parasitic {parasitic}")
+    return groups, parasitic
+
+
+def group_sigma(groups):
+    """Relative sigma of each group: the unit's over root mult, mult units in parallel."""
+    return np.array([MIM_SIGMA_UM / math.sqrt(group.width_um * group.length_um) / math.sqrt(group.mult)
+                     for group in groups])
+
+
+# ------------------------------------------------------------------------------
+# Comparator noise
+# ------------------------------------------------------------------------------
+
+def comparator_noise(folder, header, netlist):
+    """vn at the comparator pins, rms, from the noise bench's own deck."""
+    body = NOISE_DECK.read_text().split("\n", 1)[1]
+    deck = "\n".join(opening("model comparator noise", header, netlist)) + body
+    return figures(folder, "noise", deck, ["vn_in_uv"])["vn_in_uv"] * 1e-6
+
+
+# ------------------------------------------------------------------------------
+# Driver settling
+# ------------------------------------------------------------------------------
+
+def settling(folder, header, netlist):
+    """Residue of a driver step after SETTLE_TIME, the worse of its two edges.
+
+    One driver carries 64 units on every group that has them (B9 to B7), so
+    it is loaded with B7 and a grounded top plate.
+    """
+    up, down = 200e-9, 1000e-9
+    lines = opening("model settling: one driver into 64 units", header, netlist)
+    lines += [
+        "vvdd vdd 0 {vdd}",
+        "vvref vrefs 0 {vref}",
+        "rref vrefs vref 20",
+        "vz zs 0 pwl(0 {vdd} 100n {vdd} 102n 0)",
+        "rz zs z 100",
+        f"vd ds 0 pwl(0 0 {up - 2e-9} 0 {up} {{vdd}} {down - 2e-9} {{vdd}} {down} 0)",
+        "rd ds d 100",
+        "xdut vdd 0 vref d z out drv",
+        "xload 0 0 0 out 0 0 0 0 0 0 0 cdac",
+        "",
+        ".tran 0.2n 1800n",
+        f".meas tran v_low    find v(out) at={up - 10e-9}",
+        f".meas tran v_up     find v(out) at={up + SETTLE_TIME}",
+        f".meas tran v_high   find v(out) at={down - 10e-9}",
+        f".meas tran v_down   find v(out) at={down + SETTLE_TIME}",
+        ".meas tran v_ground find v(out) at=1790n",
+        ".end",
+        "",
+    ]
+    values = figures(folder, "settling", "\n".join(lines), ["v_low", "v_up", "v_high", "v_down", "v_ground"])
+    step_up = values["v_high"] - values["v_low"]
+    step_down = values["v_high"] - values["v_ground"]
+    if step_up < 1.0 or step_down < 1.0:
+        raise SimulationError(f"the driver stepped by {step_up:.3f} and {step_down:.3f} V")
+    residue = max(abs(values["v_high"] - values["v_up"]) / step_up,
+                  abs(values["v_down"] - values["v_ground"]) / step_down)
+    return residue
+
+
+# ------------------------------------------------------------------------------
+# Comparator threshold with the DAC at its pins
+# ------------------------------------------------------------------------------
+
+def split_analog():
+    """sar_analog with the N array's drivers on a reference of their own."""
+    text = ANALOG.read_text()
+    text, renamed = re.subn(r"(?mi)^\.subckt\s+sar_analog\s+VDD\s+VSS\s+VREF\s",
+                            ".subckt sar_analog_split VDD VSS VREF VREFN ", text)
+    text, moved = re.subn(r"(?m)^(XDN\w+\s+VDD\s+VSS\s+)VREF\b", r"\1VREFN", text)
+    if renamed != 1 or moved == 0:
+        raise SimulationError("spice/sar_analog.spice no longer has the ports or drivers that split_analog expects")
+    return text
+
+
+def state_words(code):
+    """Trial words of the tenth decision that ends in this code."""
+    trial = (code & 0x3FE) | 1
+    return trial, (~trial & 0x3FE) | 1
+
+
+def dac_offset(folder, header, netlist, code, decisions=12, window=3e-3):
+    """Comparator threshold, V(INP) - V(INN), with the converter's DAC at its pins.
+
+    The arrays sample the threshold input of the tenth decision of `code` and
+    hold that decision's words, and the comparator then decides once a cycle
+    while the two arrays' references move apart. The P array's VREF rises and
+    the N array's falls, which sweeps the pins over about +-window. The flip
+    point is the threshold, kickback into the floating top plates included.
+    """
+    word_p, word_n = state_words(code)
+    units_p = (word_p >> 1) + 1
+    units_n = (word_n >> 1) + 1
+    lines = opening(f"model offset: comparator on the DAC, words {word_p:010b} {word_n:010b}", header, netlist)
+    lines += [split_analog(), ""]
+    start, stop = 2 * PERIOD, (decisions + 2.5) * PERIOD
+    lines += [
+        f".param tc={PERIOD} ed=0.5n dl=1n",
+        f".param vth={{vref*{units_p - units_n}/512}}",
+        f".param sweep={{4*{window}}}",
+        "vvdd vdd 0 {vdd}",
+        "vvddd vddd 0 {vdd}",
+        "vvref vrefps 0 pwl(0 {vref+sweep/4} " + f"{start} {{vref+sweep/4}} {stop} {{vref-sweep/4}})",
+        "rvref vrefps vrefp 20",
+        "vvrefn vrefns 0 pwl(0 {vref-sweep/4} " + f"{start} {{vref-sweep/4}} {stop} {{vref+sweep/4}})",
+        "rvrefn vrefns vrefn 20",
+        "vvcm vcms 0 {vcm}",
+        "rvcm vcms vcm 1k",
+        "vinp vinps 0 {0.75+vth/2}",
+        "vinn vinns 0 {0.75-vth/2}",
+        "rinp vinps vinp 1k",
+        "rinn vinns vinn 1k",
+        "",
+        "vsmp smp_l 0 pwl(0 {vdd} {2*tc+dl} {vdd} {2*tc+dl+ed} 0)",
+        "vsmpt smpt_l 0 pwl(0 {vdd} {1.5*tc+dl} {vdd} {1.5*tc+dl+ed} 0)",
+        "vckc ckc_l 0 pulse(0 {vdd} {2.5*tc} {ed} {ed} {tc/2-ed} {tc})",
+        "xbsmp smp_l 0 0 vddd vddd smp sky130_fd_sc_hd__buf_2",
+        "xbsmpt smpt_l 0 0 vddd vddd smpt sky130_fd_sc_hd__buf_2",
+        "xbckc ckc_l 0 0 vddd vddd ckc sky130_fd_sc_hd__buf_2",
+    ]
+    words = [("dp", word_p), ("dn", word_n)]
+    for name, word in words:
+        for bit in range(9, -1, -1):
+            lines.append(f"v{name}{bit} {name}{bit} 0 {{{'vdd' if (word >> bit) & 1 else 0}}}")
+    lines += [
+        "xadc vdd 0 vrefp vrefn vcm vinp vinn smp smpt ckc",
+        "+ " + " ".join(f"dp{bit}" for bit in range(9, -1, -1)),
+        "+ " + " ".join(f"dn{bit}" for bit in range(9, -1, -1)) + " cmp cmpb sar_analog_split",
+        "xinvq cmp 0 0 vddd vddd q_load sky130_fd_sc_hd__inv_1",
+        "xinvqb cmpb 0 0 vddd vddd cmp_load sky130_fd_sc_hd__inv_1",
+        "cload q_load 0 2f",
+        "",
+        f".tran 10n {stop + 0.1 * PERIOD}",
+    ]
+    for index in range(decisions):
+        edge = (index + 2.5) * PERIOD
+        lines.append(f".meas tran vn_{index} find v(xadc.topn) at={edge - 2e-9}")
+        lines.append(f".meas tran vp_{index} find v(xadc.topp) at={edge - 2e-9}")
+        lines.append(f".meas tran q_{index} find v(cmp) at={edge + 0.45 * PERIOD}")
+    lines += [".meas tran v_supply find v(vdd) at=1n", ".end", ""]
+
+    values = measures(run(folder, f"offset_{code}", "\n".join(lines)))
+    supply = values["v_supply"]
+    pins, decided = [], []
+    for index in range(decisions):
+        level = values[f"q_{index}"]
+        if 0.1 * supply < level < 0.9 * supply:
+            raise SimulationError(f"offset run: decision {index} left Q at {level:.3f} V")
+        pins.append(values[f"vn_{index}"] - values[f"vp_{index}"])
+        decided.append(level > supply / 2)
+    return threshold(pins, decided)
+
+
+def threshold(pins, decided):
+    """Midpoint of the first pin voltage decided high and the last decided low below it."""
+    pins = np.asarray(pins, dtype=float)
+    decided = np.asarray(decided, dtype=bool)
+    if decided.all() or not decided.any():
+        raise SimulationError(f"the sweep {pins.min() * 1e3:.2f} to {pins.max() * 1e3:.2f} mV never moved the decision")
+    order = np.argsort(pins)
+    pins, decided = pins[order], decided[order]
+    lowest_high = pins[decided].min()
+    highest_low = pins[~decided].max()
+    return (lowest_high + highest_low) / 2

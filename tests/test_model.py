@@ -1,0 +1,277 @@
+# ==============================================================================
+# test_model.py   Error model, SNDR code and record files
+# ==============================================================================
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT))
+
+from model import blocks, corner, netlist, sar, spectrum  # noqa: E402
+from model.spice import SimulationError, measures  # noqa: E402
+
+UNITS = np.array([256, 128, 64, 32, 16, 8, 4, 2, 1, 1], dtype=float)
+SAMPLES = 4096
+CYCLES = spectrum.coherent_cycles(SAMPLES, 100e3, 23e3)
+FULL_SCALE = 1.5
+AMPLITUDE = FULL_SCALE * 10 ** (-1 / 20)
+LSB = 2 * FULL_SCALE / 1024
+
+
+def ideal_parameters(**changes):
+    values = dict(vref=1.5, vcm=1.0, temp_c=27.0, group_farads=UNITS * 10e-15,
+                  group_sigma=np.zeros(10), parasitic_farads=350e-15,
+                  offset_volts=0.0, noise_volts=0.0, settle_residue=0.0)
+    values.update(changes)
+    return sar.Parameters(**values)
+
+
+def quantize(volts):
+    """Ideal mid-rise 10-bit quantizer of the converter's transfer."""
+    return np.clip(np.floor(512 * volts / FULL_SCALE + 512), 0, 1023)
+
+
+# ------------------------------------------------------------------------------
+# SNDR on synthesized sines
+# ------------------------------------------------------------------------------
+
+def test_cycles_are_odd_and_near_23_khz():
+    assert CYCLES == 943
+    assert CYCLES * 100e3 / SAMPLES == pytest.approx(23022.46, abs=0.01)
+    assert spectrum.coherent_cycles(8192, 100e3, 23e3) % 2 == 1
+
+
+def test_ideal_quantizer_gives_the_textbook_figure():
+    codes = quantize(spectrum.sine(SAMPLES, CYCLES, AMPLITUDE))
+    # 6.02 N + 1.76 dB less the 1 dB back-off
+    assert spectrum.sndr_db(codes, CYCLES) == pytest.approx(60.96, abs=0.15)
+
+
+@pytest.mark.parametrize("noise_lsb", [0.5, 1.0])
+def test_known_added_noise(noise_lsb):
+    generator = np.random.default_rng(7)
+    volts = spectrum.sine(SAMPLES, CYCLES, AMPLITUDE) + noise_lsb * LSB * generator.standard_normal(SAMPLES)
+    codes = quantize(volts)
+    expected = 10 * math.log10((AMPLITUDE ** 2 / 2) / (LSB ** 2 / 12 + (noise_lsb * LSB) ** 2))
+    assert spectrum.sndr_db(codes, CYCLES) == pytest.approx(expected, abs=0.3)
+
+
+def test_doubled_noise_power_costs_three_db():
+    generator = np.random.default_rng(11)
+    noise = generator.standard_normal(SAMPLES) * 1e-3
+    signal = spectrum.sine(SAMPLES, CYCLES, 1.0)
+    once = spectrum.sndr_db(signal + noise, CYCLES)
+    twice = spectrum.sndr_db(signal + math.sqrt(2) * noise, CYCLES)
+    assert once - twice == pytest.approx(3.01, abs=0.02)
+    # signal power, not amplitude: 1 V and 1 mV rms white noise is 57 dB
+    assert once == pytest.approx(10 * math.log10(0.5 / 1e-6), abs=0.3)
+
+
+def test_leaked_harmonic_counts_as_distortion():
+    signal = spectrum.sine(SAMPLES, CYCLES, 1.0)
+    third = spectrum.sine(SAMPLES, (3 * CYCLES) % SAMPLES, 10 ** (-50 / 20))
+    fine = np.round((signal + third) * 2 ** 20) / 2 ** 20
+    assert spectrum.sndr_db(fine, CYCLES) == pytest.approx(50.0, abs=0.05)
+
+
+def test_wrong_bin_fails():
+    codes = quantize(spectrum.sine(SAMPLES, CYCLES, AMPLITUDE))
+    with pytest.raises(spectrum.RecordError, match="largest bin"):
+        spectrum.sndr_db(codes, CYCLES + 2)
+
+
+@pytest.mark.parametrize("cycles", [942, 0, 2049])
+def test_incoherent_cycle_count_fails(cycles):
+    codes = quantize(spectrum.sine(SAMPLES, CYCLES, AMPLITUDE))
+    with pytest.raises(spectrum.RecordError):
+        spectrum.sndr_db(codes, cycles)
+
+
+@pytest.mark.parametrize("codes", [np.zeros(4000), np.zeros(32), np.full(4096, np.nan), np.zeros((64, 64))])
+def test_garbled_codes_fail(codes):
+    with pytest.raises(spectrum.RecordError):
+        spectrum.sndr_db(codes, 15)
+
+
+def test_record_round_trip(tmp_path):
+    codes = quantize(spectrum.sine(SAMPLES, CYCLES, AMPLITUDE)).astype(int)
+    path = tmp_path / "record.txt"
+    spectrum.write_record(path, codes, CYCLES)
+    read, cycles = spectrum.read_record(path)
+    assert cycles == CYCLES
+    assert np.array_equal(read, codes)
+
+
+def test_missing_record_fails(tmp_path):
+    with pytest.raises(spectrum.RecordError, match="no record"):
+        spectrum.read_record(tmp_path / "record.txt")
+
+
+@pytest.mark.parametrize("name", ["record_garbled.txt", "record_short.txt", "record_no_cycles.txt"])
+def test_garbled_record_fails(name):
+    with pytest.raises(spectrum.RecordError):
+        spectrum.read_record(CASES / name)
+
+
+# ------------------------------------------------------------------------------
+# Converter equations
+# ------------------------------------------------------------------------------
+
+def test_nominal_model_is_the_ideal_transfer():
+    # a grid that steps past the transitions, never onto one
+    volts = np.linspace(-1.55, 1.55, 20001) + LSB / 7
+    codes = sar.Converter(ideal_parameters()).convert(volts)
+    assert np.array_equal(codes, quantize(volts))
+
+
+def test_offset_moves_every_transition_by_its_input_referred_value():
+    offset = 2 * LSB
+    params = ideal_parameters(offset_volts=offset)
+    volts = np.linspace(-1.0, 1.0, 4001)
+    codes = sar.Converter(params).convert(volts)
+    # threshold at the pins over the attenuation, at the input
+    assert np.array_equal(codes, quantize(volts - offset / params.attenuation))
+
+
+def test_group_error_opens_a_gap_at_its_own_transition():
+    units = UNITS.copy()
+    units[2] = 65                                     # one unit too many on B7
+    params = ideal_parameters(group_farads=units * 10e-15)
+    volts = np.linspace(-1.5, 1.5, 200001)
+    codes = sar.Converter(params).convert(volts)
+    widths = np.bincount(codes, minlength=1024)[1:-1]
+    nominal = np.bincount(sar.Converter(ideal_parameters()).convert(volts), minlength=1024)[1:-1]
+    assert nominal.min() > 0
+    assert widths.min() == 0                          # missing codes
+
+
+def test_settling_residue_moves_codes_only_when_large():
+    volts = np.linspace(-1.4, 1.4, 2001) + LSB / 7
+    settled = sar.Converter(ideal_parameters(settle_residue=1e-6)).convert(volts)
+    slow = sar.Converter(ideal_parameters(settle_residue=0.02)).convert(volts)
+    assert np.array_equal(settled, quantize(volts))
+    assert np.count_nonzero(slow != settled) > 0
+
+
+def test_noise_and_mismatch_are_seeded():
+    params = ideal_parameters(noise_volts=300e-6, group_sigma=np.full(10, 0.002))
+    volts = spectrum.sine(SAMPLES, CYCLES, AMPLITUDE)
+    first = sar.Converter(params, *[np.random.default_rng(3)] * 2).convert(volts)
+    again = sar.Converter(params, *[np.random.default_rng(3)] * 2).convert(volts)
+    other = sar.Converter(params, *[np.random.default_rng(4)] * 2).convert(volts)
+    assert np.array_equal(first, again)
+    assert not np.array_equal(first, other)
+
+
+def test_comparator_noise_costs_no_more_than_the_same_noise_at_the_input():
+    # A wrong decision leaves at most the residue it was made on, so noise at
+    # the comparator costs less than the same noise added to the input.
+    volts = spectrum.sine(SAMPLES, CYCLES, AMPLITUDE)
+    figures = []
+    for noise in (1.0 * LSB, 2.0 * LSB):
+        params = ideal_parameters(noise_volts=noise)
+        codes = sar.Converter(params, noise=np.random.default_rng(5)).convert(volts)
+        referred = noise / params.attenuation
+        at_input = 10 * math.log10((AMPLITUDE ** 2 / 2) / (LSB ** 2 / 12 + referred ** 2))
+        figures.append(spectrum.sndr_db(codes, CYCLES))
+        assert at_input < figures[-1] < at_input + 3.5
+    assert figures[1] < figures[0] - 3
+
+
+def test_ktc_of_a_5_pf_plate():
+    params = ideal_parameters(temp_c=85.0)
+    kelvin = 358.15
+    assert params.ktc_volts == pytest.approx(math.sqrt(1.380649e-23 * kelvin / (5.12e-12 + 350e-15)))
+
+
+def test_ideal_code_clips():
+    assert sar.ideal_code(1.6, 1.5) == 1023
+    assert sar.ideal_code(-1.6, 1.5) == 0
+    assert sar.ideal_code(0.0, 1.5) == 512
+
+
+# ------------------------------------------------------------------------------
+# Netlist and block figures
+# ------------------------------------------------------------------------------
+
+def test_groups_from_a_netlist():
+    groups = netlist.dac_groups(CASES / "cdac_b8_127.spice")
+    assert [group.units for group in groups] == [256, 127, 64, 32, 16, 8, 4, 2, 1, 1]
+    assert groups[0].width_um == pytest.approx(2.086)
+
+
+@pytest.mark.parametrize("name", ["cdac_no_subckt.spice", "cdac_garbled_value.spice"])
+def test_unreadable_netlist_fails(name):
+    with pytest.raises(netlist.NetlistError):
+        netlist.dac_groups(CASES / name)
+
+
+def test_missing_group_fails(tmp_path):
+    text = (CASES / "cdac_b8_127.spice").read_text()
+    path = tmp_path / "cdac.spice"
+    path.write_text("\n".join(line for line in text.splitlines() if not line.startswith("XCB5")))
+    with pytest.raises(netlist.NetlistError, match="B5"):
+        netlist.dac_groups(path)
+
+
+def test_group_sigma_follows_area_and_mult():
+    groups = netlist.dac_groups(CASES / "cdac_b8_127.spice")
+    sigma = blocks.group_sigma(groups)
+    assert sigma[-1] == pytest.approx(0.0047 / 2.086)
+    assert sigma[0] == pytest.approx(0.0047 / 2.086 / 16)
+
+
+def test_counts_against_simulated_values():
+    groups = netlist.dac_groups(CASES / "cdac_b8_127.spice")
+    units = np.array([group.units for group in groups], dtype=float)
+    assert corner.check_counts(groups, units * 10e-15) == pytest.approx(10e-15)
+    wrong = units * 10e-15
+    wrong[1] = 10e-15                                 # one unit, as mult alone would give
+    with pytest.raises(SimulationError):
+        corner.check_counts(groups, wrong)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_threshold_is_the_midpoint_of_the_flip(order):
+    pins = np.array([-2.0, -1.0, 0.0, 1.0, 2.0])[::order] * 1e-3
+    decided = pins > 0.4e-3
+    assert blocks.threshold(pins, decided) == pytest.approx(0.5e-3)
+
+
+def test_threshold_of_an_untidy_flip_spans_the_whole_band():
+    pins = np.array([-2.0, -1.5, -1.0, -0.5, 0.0, 0.5, 1.0]) * 1e-3
+    decided = np.array([0, 1, 0, 1, 0, 1, 1], dtype=bool)
+    assert blocks.threshold(pins, decided) == pytest.approx(-0.75e-3)
+
+
+def test_threshold_without_a_flip_fails():
+    with pytest.raises(SimulationError):
+        blocks.threshold([1e-3, 2e-3], [True, True])
+
+
+def test_state_words_of_the_tenth_decision():
+    word_p, word_n = blocks.state_words(998)
+    assert word_p == 0b1111100111
+    assert word_n == 0b0000011001
+
+
+def test_split_analog_moves_only_the_n_drivers():
+    text = blocks.split_analog()
+    drivers_n = [line for line in text.splitlines() if line.startswith("XDN")]
+    drivers_p = [line for line in text.splitlines() if line.startswith("XDP")]
+    assert drivers_n and all(line.split()[3] == "VREFN" for line in drivers_n)
+    assert drivers_p and all(line.split()[3] == "VREF" for line in drivers_p)
+
+
+def test_measures_refuses_failed_and_repeated_lines():
+    assert measures("c_top = 5.4e-12\n") == {"c_top": 5.4e-12}
+    with pytest.raises(SimulationError):
+        measures("c_top = 1\nc_top = 2\n")
+    with pytest.raises(SimulationError):
+        measures(".meas tran vd_0 find v(x) at=1u failed!\n")

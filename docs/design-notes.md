@@ -147,6 +147,11 @@ the flops started at zero and the first conversion ran one cycle early. The libr
 bare `.so` when given only `.sv` sources. The build script judges the result by the library and its
 `Cosim_setup` symbol, so a syntax slip or a lint warning stops the build.
 
+**Runt-pulse gate not covered by the cocotb bench.** ckc is gated by one flag from each clock edge
+to keep runt pulses off the comparator clock. Removing the falling-edge flag still passes the cocotb
+bench, because zero-delay RTL in Icarus makes no runt pulse. The gate stays, and only the whole
+converter on transistors (convert, where the controller's edges pass kit buffers) would show a runt.
+
 ## 4. Whole-converter bench
 
 **Codes wrong by hundreds of LSB.** The first convert deck ran its transient from a `.control` block
@@ -188,3 +193,30 @@ fn and fp carry 18.52 and 18.46 fF, outp and outn 6.09 and 6.13 fF.
 **Delay past its 2 ns design target.** The drawn fn and fp wiring (about 18.5 fF against the 2 fF
 estimate) adds about 0.55 ns at tt. comp_delay on the extracted core gives 2.09 ns at tt and 3.07 ns
 at ss_hot, inside the 5 ns limit of the specification but past the architecture's 2 ns target.
+
+## 6. Error model
+
+Figures in this section come from `signoff sim signoff/namquill.toml model_sndr` and `convert` at the
+corner named.
+
+**Offset run too slow for the convert budget.** The first threshold run of the comparator with both
+arrays and their drivers at its pins stepped the transient at 2 ns and took 82 CPU-s at tt, which
+would have put a convert run at ss_hot near 270 CPU-s against 240. It now steps at 10 ns like the
+convert deck, and ngspice still refines around every clock edge, so twelve decisions take about 30 s.
+
+**No clean flip in the threshold sweep.** With the top plates floating, decisions within about 1 mV of
+the threshold came out in a mixed order (at tt, high at -1.55 mV, low at -1.25 mV, high at -0.64 mV and
+low again at +0.12 mV). The pin voltage also stepped unevenly between decisions, 0.30 to 0.61 mV
+where the sweep alone moves it by 0.45 mV, which shows charge left on the top plates by earlier
+decisions. The threshold is
+taken as the midpoint between the lowest pin voltage decided high and the highest decided low, so the
+whole band counts. It moved from -0.54 mV (16 decisions over 8 mV) to -0.23 mV (12 over 6 mV) at tt.
+
+**Differential measure refused.** `.meas tran find v(xadc.topn,xadc.topp)` failed with 'no such
+vector' in batch mode. Each top plate is measured on its own and the difference is taken in Python.
+
+**Comparator noise costs less than the same noise at the input.** In the model, 1 LSB rms of noise at
+the comparator costs 10.4 dB of SNDR, 1.3 dB less than 1 LSB added to the input. A wrong decision in
+a binary search without redundancy leaves an error no larger than the residue it was made on, so the
+code error is smaller than the noise sample. The budget of the architecture adds the comparator noise
+to the input, so it errs on the safe side.

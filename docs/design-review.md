@@ -24,7 +24,7 @@ The table below follows the signal path.
 | R7 | A bench waits for a Q edge that never comes when the operating point already holds the decision | Bench measures nothing or the wrong edge | CLK low for 100 ns, then a priming decision of the opposite sign | comp_hold, comp_delay and comp_offset, each printing the edge it measured from |
 | R8 | .noise with CLK high solves a decided or metastable first stage | Noise figure right only by accident | Hold both first-stage nodes at the mid-window voltages and scale the input density by the integration window | comp_noise, printing t_int_ns and s_in beside vn_in_uv |
 | R9 | A separate model bench re-simulating all conversions takes the run past 30 minutes | CI over budget | One convert run per level and corner serves code error, power and model agreement | The README names the CI run and its wall time |
-| R10 | A model drawing offset and mismatch in its DC mode disagrees with a transistor run that has none | model_agreement met by chance | The DC mode uses the corner's nominal offset and settling, without mismatch or noise | Pending: the error model is not built yet |
+| R10 | A model drawing offset and mismatch in its DC mode disagrees with a transistor run that has none | model_agreement met by chance | The DC mode uses the corner's nominal offset and settling, without mismatch or noise | model_agreement (agree_lsb of convert) at the six levels and every corner |
 
 ## 3. Cases of the second reading
 
@@ -43,7 +43,7 @@ figure, which fails the row. The run was made on a scratch copy of the cell and 
 |---|---|---|---|---|
 | F1 | Every group had the same driver, so the first drive after sampling dragged the MSB plate through the floating top plate and lifted a top plate 0.3 to 0.43 V above VDD, where the top-plate switch took 8 to 20 fC | Code 997 at ss_hot and 996 at (ff, 1.62 V, 85 C) | B9, B8 and B7 have four, two and one drivers (64 units a driver), each driver moves its plate first through a current-limited helper pair so that no plate is dragged past its rail, and the top-plate switch is its own cell, topsw | plate_swing (excursion_mv, charge_loss_fc) in the sign-off at every corner and crossing, and dc_code_error at every corner and crossing |
 | F2 | comp_noise probed the input-pair devices by name, which the extracted netlist renumbers | Noise rows, and through them both SNDR rows, without a figure | comp_noise judges its held state on the labelled nets fn, fp, sn, sp and tail, and the device-current check is the schematic-only target `make noise-devices` | comp_noise on the extracted comparator at every corner and crossing |
-| F3 | The drivers' kickback match holds at one supply only, so the differential top-plate shift after CKC rises follows vin by up to 0.87 mV | Code-dependent error up to 0.3 LSB | Measured after F1 at every corner and crossing, to be taken as the model's systematic offset | plate_swing (kick_first_mv, kick_last_mv and their _minus twins); the model's use of it is pending with the model |
+| F3 | The drivers' kickback match holds at one supply only, so the differential top-plate shift after CKC rises follows vin by up to 0.87 mV | Code-dependent error up to 0.3 LSB | Measured after F1 at every corner and crossing. The model takes its systematic offset from the comparator with both arrays and their drivers at its pins, at the words of each level's last decision, so the kickback into the floating top plates is inside the figure | plate_swing (kick_first_mv, kick_last_mv and their _minus twins), and model_offset_mv and agree_lsb printed by convert at every corner |
 
 ## 5. Review of the updated plan
 
