@@ -88,7 +88,7 @@ def main():
 
     rows = []
     for vin in LEVELS:
-        offset = blocks.dac_offset(folder / "spread", header, netlist, ideal_code(vin, CORNER["vref"]))
+        offset = blocks.dac_offset(folder / "spread", header, netlist, ideal_code(vin, CORNER["vref"]), farads)
         nominal = Parameters(group_farads=farads, group_sigma=sigma_group, parasitic_farads=parasitic,
                              offset_volts=offset, noise_volts=0.0, settle_residue=residue, **CORNER)
         codes = []

@@ -144,24 +144,31 @@ def state_words(code):
     return trial, (~trial & 0x3FE) | 1
 
 
-def dac_offset(folder, header, netlist, code, decisions=12, window=3e-3):
+def level_ratio(farads, word_p, word_n):
+    """Threshold input of these words over VREF: sum C_i (D_Pi - D_Ni) / sum C_i."""
+    shifts = np.arange(len(GROUPS) - 1, -1, -1)
+    difference = ((word_p >> shifts) & 1) - ((word_n >> shifts) & 1)
+    return float(np.asarray(farads) @ difference / np.sum(farads))
+
+
+def dac_offset(folder, header, netlist, code, farads, decisions=12, window=3e-3):
     """Comparator threshold, V(INP) - V(INN), with the converter's DAC at its pins.
 
-    The arrays sample the threshold input of the tenth decision of `code` and
-    hold that decision's words, and the comparator then decides once a cycle
-    while the two arrays' references move apart. The P array's VREF rises and
-    the N array's falls, which sweeps the pins over about +-window. The flip
-    point is the threshold, kickback into the floating top plates included.
+    The arrays sample the threshold input of the tenth decision of `code`,
+    computed from the simulated groups, and hold that decision's words. The
+    comparator then decides once a cycle while the two arrays' references move
+    apart. The P array's VREF rises and the N array's falls, which sweeps the
+    pins over about +-window. The flip point is the threshold, kickback into
+    the floating top plates included.
     """
     word_p, word_n = state_words(code)
-    units_p = (word_p >> 1) + 1
-    units_n = (word_n >> 1) + 1
+    ratio = level_ratio(farads, word_p, word_n)
     lines = opening(f"model offset: comparator on the DAC, words {word_p:010b} {word_n:010b}", header, netlist)
     lines += [split_analog(), ""]
     start, stop = 2 * PERIOD, (decisions + 2.5) * PERIOD
     lines += [
         f".param tc={PERIOD} ed=0.5n dl=1n",
-        f".param vth={{vref*{units_p - units_n}/512}}",
+        f".param vth={{vref*{ratio:.9f}}}",
         f".param sweep={{4*{window}}}",
         "vvdd vdd 0 {vdd}",
         "vvddd vddd 0 {vdd}",

@@ -43,7 +43,7 @@ def parameters(folder, header, netlist, offset_code=MIDSCALE, noise=True):
     farads, parasitic = blocks.capacitance(folder, header, netlist)
     unit = check_counts(groups, farads)
     residue = blocks.settling(folder, header, netlist)
-    offset = blocks.dac_offset(folder, header, netlist, offset_code)
+    offset = blocks.dac_offset(folder, header, netlist, offset_code, farads)
     vn = blocks.comparator_noise(folder, header, netlist) if noise else 0.0
     found = Parameters(
         vref=float(environment("SIGNOFF_VREF")),

@@ -261,6 +261,16 @@ def test_state_words_of_the_tenth_decision():
     assert word_n == 0b0000011001
 
 
+def test_level_of_the_tenth_decision():
+    word_p, word_n = blocks.state_words(998)
+    nominal = blocks.level_ratio(UNITS * 10e-15, word_p, word_n)
+    assert nominal == pytest.approx((2 * 499 - 511) / 512)
+    heavy = UNITS.copy()
+    heavy[2] = 65
+    # B7 is high in the P word and low in the N word, so a heavier B7 raises the level
+    assert blocks.level_ratio(heavy * 10e-15, word_p, word_n) > nominal
+
+
 def test_split_analog_moves_only_the_n_drivers():
     text = blocks.split_analog()
     drivers_n = [line for line in text.splitlines() if line.startswith("XDN")]
