@@ -91,14 +91,15 @@ def main():
         offset = blocks.dac_offset(folder / "spread", header, netlist, ideal_code(vin, CORNER["vref"]), farads)
         nominal = Parameters(group_farads=farads, group_sigma=sigma_group, parasitic_farads=parasitic,
                              offset_volts=offset, noise_volts=0.0, settle_residue=residue, **CORNER)
-        codes = []
+        codes, capacitors = [], []
         for seed in range(1, args.samples + 1):
+            capacitors.append(int(Converter(nominal, mismatch=np.random.default_rng(seed)).convert([vin])[0]))
             generator = np.random.default_rng(seed)
             drawn = Parameters(group_farads=farads, group_sigma=sigma_group, parasitic_farads=parasitic,
                                offset_volts=offset + sigma_offset * generator.standard_normal(),
                                noise_volts=0.0, settle_residue=residue, **CORNER)
             codes.append(int(Converter(drawn, mismatch=generator).convert([vin])[0]))
-        rows.append((vin, int(Converter(nominal).convert([vin])[0]), codes))
+        rows.append((vin, int(Converter(nominal).convert([vin])[0]), codes, capacitors))
 
     lines = [
         "# Namquill model code spread under mismatch",
@@ -113,11 +114,11 @@ def main():
         "carry device mismatch in the switches and drivers, which the model does not. The two draw different",
         "seeds, so only their spreads compare, and a spread from ten samples is uncertain by about a quarter.",
         "",
-        "| vin (V) | Model nominal | Transistor nominal | Model sigma (LSB) | Transistor sigma (LSB) | Ratio | Model codes |",
-        "|---:|---:|---:|---:|---:|---:|---|",
+        "| vin (V) | Model nominal | Transistor nominal | Model sigma (LSB) | Capacitors alone (LSB) | Transistor sigma (LSB) | Ratio | Model codes |",
+        "|---:|---:|---:|---:|---:|---:|---:|---|",
     ]
     misses = []
-    for vin, nominal, codes in rows:
+    for vin, nominal, codes, capacitors in rows:
         t_nominal, t_codes = transistors[vin]
         model_sigma = statistics.stdev(codes)
         transistor_sigma = statistics.stdev(t_codes)
@@ -126,10 +127,10 @@ def main():
             misses.append(f"vin = {vin} V: nominal codes {nominal} and {t_nominal} differ by more than 1 LSB")
         if not 0.5 <= ratio <= 2:
             misses.append(f"vin = {vin} V: the model's spread is {ratio:.2f} times the transistors'")
-        lines.append(f"| {vin} | {nominal} | {t_nominal} | {model_sigma:.2f} | {transistor_sigma:.2f} | "
-                     f"{ratio:.2f} | {' '.join(map(str, codes))} |")
-    lines += ["", "A level misses where the nominal codes differ by more than 1 LSB or the spreads by more than a",
-              "factor of 2."]
+        lines.append(f"| {vin} | {nominal} | {t_nominal} | {model_sigma:.2f} | {statistics.stdev(capacitors):.2f} | "
+                     f"{transistor_sigma:.2f} | {ratio:.2f} | {' '.join(map(str, codes))} |")
+    lines += ["", "The column of capacitors alone is the model with the same seeds and no offset draw. A level misses",
+              "where the nominal codes differ by more than 1 LSB or the spreads by more than a factor of 2."]
     lines += [""] + ([f"- {miss}" for miss in misses] if misses else ["No level misses."])
     args.out.write_text("\n".join(lines) + "\n")
     print("\n".join(lines))

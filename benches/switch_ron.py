@@ -167,8 +167,9 @@ def render(rows, corner, cell):
              f"VDD and a {PROBE_VOLTS * 1e3:g} mV difference across the gate. Each value is that difference over "
              "the current it draws. The table below lists the sweep over the input range of the bottom-plate "
              "switches.")
-    summary = (f"The worst value is {worst_ohms / 1e3:.2f} kOhm at {worst_volts:.2f} V. At the top-plate "
-               f"common mode of {VCM:g} V the gate is {vcm_ohms / 1e3:.2f} kOhm.")
+    summary = (f"The worst value is {worst_ohms / 1e3:.2f} kOhm at {worst_volts:.2f} V, and at {VCM:g} V it is "
+               f"{vcm_ohms / 1e3:.2f} kOhm. The top plates reset to VCM through topsw, whose settling is "
+               "judged by its own unit bench.")
     settling = (f"A full-scale step settles to 0.1 LSB in {TIME_CONSTANTS:.2f} time constants. The table below "
                 f"gives that time through the {SOURCE_OHMS / 1e3:g} kOhm source and the worst on-resistance, "
                 "for the nominal MSB group and for a whole array, against the sampling window.")

@@ -151,15 +151,29 @@ def level_ratio(farads, word_p, word_n):
     return float(np.asarray(farads) @ difference / np.sum(farads))
 
 
-def dac_offset(folder, header, netlist, code, farads, decisions=12, window=3e-3):
-    """Comparator threshold, V(INP) - V(INN), with the converter's DAC at its pins.
+def dac_offset(folder, header, netlist, code, farads, windows=(3e-3, 12e-3)):
+    """Threshold of the first sweep that moves the decision, the next one wider.
+
+    The wider sweep serves a comparator whose own offset is large, as in a
+    mismatch sample.
+    """
+    for window in windows:
+        pins, decided = offset_sweep(folder, header, netlist, code, farads, window)
+        if any(decided) and not all(decided):
+            return threshold(pins, decided)
+    return threshold(pins, decided)
+
+
+def offset_sweep(folder, header, netlist, code, farads, window, decisions=12):
+    """Comparator decisions, V(INP) - V(INN), with the converter's DAC at its pins.
 
     The arrays sample the threshold input of the tenth decision of `code`,
     computed from the simulated groups, and hold that decision's words. The
     comparator then decides once a cycle while the two arrays' references move
     apart. The P array's VREF rises and the N array's falls, which sweeps the
     pins over about +-window. The flip point is the threshold, kickback into
-    the floating top plates included.
+    the floating top plates included. Returns the pin voltages before each
+    decision and the decisions.
     """
     word_p, word_n = state_words(code)
     ratio = level_ratio(farads, word_p, word_n)
@@ -211,7 +225,7 @@ def dac_offset(folder, header, netlist, code, farads, decisions=12, window=3e-3)
         lines.append(f".meas tran q_{index} find v(cmp) at={edge + 0.45 * PERIOD}")
     lines += [".meas tran v_supply find v(vdd) at=1n", ".end", ""]
 
-    values = measures(run(folder, f"offset_{code}", "\n".join(lines)))
+    values = measures(run(folder, f"offset_{code}_{window * 1e3:g}mv", "\n".join(lines)))
     supply = values["v_supply"]
     pins, decided = [], []
     for index in range(decisions):
@@ -220,7 +234,7 @@ def dac_offset(folder, header, netlist, code, farads, decisions=12, window=3e-3)
             raise SimulationError(f"offset run: decision {index} left Q at {level:.3f} V")
         pins.append(values[f"vn_{index}"] - values[f"vp_{index}"])
         decided.append(level > supply / 2)
-    return threshold(pins, decided)
+    return pins, decided
 
 
 def threshold(pins, decided):
