@@ -3,14 +3,13 @@
 # convert.py   Whole-converter DC conversion bench on transistors
 # ==============================================================================
 
-import os
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model.corner import parameters  # noqa: E402
+from model.corner import environment, parameters  # noqa: E402
 from model.netlist import NetlistError  # noqa: E402
 from model.sar import dc_code, ideal_code  # noqa: E402
 from model.spice import SimulationError, measures, run  # noqa: E402
@@ -148,20 +147,13 @@ def power_uw(values, vdd, vref):
 # Run
 # ------------------------------------------------------------------------------
 
-def environment_value(name):
-    value = os.environ.get(name)
-    if value is None or value == "":
-        raise BenchError(f"{name} is not set; run this bench through signoff")
-    return value
-
-
 def main():
-    header = environment_value("SIGNOFF_HEADER")
-    netlist = environment_value("SIGNOFF_NETLIST")
-    folder = Path(environment_value("SIGNOFF_DIR"))
-    vin = float(environment_value("SIGNOFF_VIN"))
-    vdd = float(environment_value("SIGNOFF_VDD"))
-    vref = float(environment_value("SIGNOFF_VREF"))
+    header = environment("SIGNOFF_HEADER")
+    netlist = environment("SIGNOFF_NETLIST")
+    folder = Path(environment("SIGNOFF_DIR"))
+    vin = float(environment("SIGNOFF_VIN"))
+    vdd = float(environment("SIGNOFF_VDD"))
+    vref = float(environment("SIGNOFF_VREF"))
     if not COSIM.exists():
         raise BenchError(f"{COSIM} is missing; run make cosim")
 

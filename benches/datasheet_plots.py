@@ -56,8 +56,11 @@ def need(found, row, where):
         raise PlotError(f"the run has no {row} at {where}") from None
 
 
-def stamp(axes, text):
-    axes.text(0.99, 0.01, text, transform=axes.transAxes, ha="right", va="bottom", fontsize=7, color="0.4")
+def finish(figure, text, out):
+    """Run label under the plot, clear of the data, then the file."""
+    figure.text(0.99, 0.01, text, ha="right", va="bottom", fontsize=7, color="0.4")
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    figure.savefig(out, dpi=110)
 
 
 # ------------------------------------------------------------------------------
@@ -88,9 +91,7 @@ def spectrum_plot(found, run, label, out):
     axes.grid(alpha=0.3)
     axes.set_title(f"Model output, {worst}, {samples} samples at 100 kS/s, "
                    f"SNDR {figure:.2f} dB, ENOB {enob(figure):.2f} bits", fontsize=9)
-    stamp(axes, label)
-    axes.figure.tight_layout()
-    axes.figure.savefig(out, dpi=110)
+    finish(axes.figure, label, out)
 
 
 # ------------------------------------------------------------------------------
@@ -110,9 +111,7 @@ def code_error_plot(found, label, out):
     axes.grid(alpha=0.3)
     axes.legend(fontsize=7, ncol=3)
     axes.set_title("DC code error against the ideal code centre, schematic transistors", fontsize=9)
-    stamp(axes, label)
-    axes.figure.tight_layout()
-    axes.figure.savefig(out, dpi=110)
+    finish(axes.figure, label, out)
 
 
 # ------------------------------------------------------------------------------
@@ -135,9 +134,7 @@ def comparator_plot(found, label, out):
         axes.set_xticks(place, CORNERS, fontsize=8)
         axes.grid(alpha=0.3, axis="y")
     figure.suptitle("Extracted comparator core", fontsize=9)
-    stamp(right, label)
-    figure.tight_layout()
-    figure.savefig(out, dpi=110)
+    finish(figure, label, out)
 
 
 def main():

@@ -2,7 +2,7 @@
 # sar.py   Charge-redistribution SAR converter, behavioural equations
 # ==============================================================================
 
-from dataclasses import dataclass, replace
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -136,7 +136,3 @@ def dc_code(parameters, vin):
 
 def ideal_code(vin, vref):
     return int(np.clip(np.floor(512 * vin / vref + 512), 0, 1023))
-
-
-def with_offset(parameters, offset_volts):
-    return replace(parameters, offset_volts=offset_volts)

@@ -212,6 +212,14 @@ decisions. The threshold is
 taken as the midpoint between the lowest pin voltage decided high and the highest decided low, so the
 whole band counts. It moved from -0.54 mV (16 decisions over 8 mV) to -0.23 mV (12 over 6 mV) at tt.
 
+**Planted unit-count fault caught only by a crash.** With 65 units on B7, the first trial of the
+fault (`signoff run signoff/namquill.toml --only faults`) stopped model_sndr at ss_cold with 'the
+sweep 0.09 to 5.17 mV never moved the decision', and signoff counts a crash as no catch. The threshold
+run sampled the nominal level of its words, VREF (kP - kN) / 512, which the heavier B7 moves out of the
+sweep. The sampled level is now computed from the simulated groups, sum C_i (D_Pi - D_Ni) / sum C_i,
+and a sweep that never moves the decision is run once more over four times the range. The fault then
+gives 50.34 to 50.40 dB at the four corners.
+
 **Differential measure refused.** `.meas tran find v(xadc.topn,xadc.topp)` failed with 'no such
 vector' in batch mode. Each top plate is measured on its own and the difference is taken in Python.
 

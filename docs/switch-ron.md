@@ -43,7 +43,8 @@ bottom-plate switches.
 |      1.45 |                 1.86 |
 |      1.50 |                 1.73 |
 
-The worst value is 11.22 kOhm at 0.90 V. At the top-plate common mode of 1 V the gate is 7.15 kOhm.
+The worst value is 11.22 kOhm at 0.90 V, and at 1 V it is 7.15 kOhm. The top plates reset to VCM
+through topsw, whose settling is judged by its own unit bench.
 
 ## 2. Settling
 

@@ -1,0 +1,264 @@
+# Namquill datasheet
+
+Namquill is a 10-bit, 100 kS/s differential charge-redistribution SAR ADC for the biopotential
+channel of a wearable ECG and PPG chip, built on SKY130 at 1.8 V. The input is sampled on the bottom
+plates of two binary-weighted MIM arrays, the top plates carry the residue to a switched double-tail
+comparator, and a SystemVerilog controller runs the binary search. In the comparator, nMOS switches
+under the low-Vt input pair are gated from the opposite first-stage node, so the losing branch opens
+once the decision is made and a held decision costs only leakage.
+
+Every figure below comes from one run, the CI run of commit 7f03c3c (`.ci/run` on a clean clone with an
+empty HOME, 28 min 30 s on 8 cores), unless the text names another. Each figure says whether it comes from
+the error model, from schematics or from the extracted comparator core. Schematics carry junction
+areas and estimated wire loads, and the comparator core is simulated from its drawn layout in every
+bench that holds it.
+
+## 1. Features
+
+- 10 bits at 100 kS/s from a 1.2 MHz clock, twelve cycles a conversion.
+- Differential input of ±1.5 V full scale around a 0.75 V common mode, from a 1.5 V reference.
+- Bottom-plate sampling on low-Vt transmission gates, a top-plate switch that stays off above a 1.62 V
+  supply, and drivers scaled with their groups' weight.
+- Switched double-tail comparator whose held decision draws 2.00 nA at most (extracted, ff_hot).
+- 60.16 dB SNDR at -1 dBFS at the worst corner (model), 6.00 uW at tt (transistors).
+- Supply 1.62 to 1.98 V, -20 to 85 C, no trim.
+
+## 2. Block diagram
+
+The analog core `sar_analog` holds every block below the controller. Each controller output reaches
+it through a kit buffer (sky130_fd_sc_hd__buf_2) on the logic rail VDDD.
+
+```
+ VINP -1k-+- tgate x10 -+ bottom plates               TOPP -+
+          |             +- cdac P (256 ... 1 + X) ----------+ INN
+ VINN -1k-+- tgate x10 -+                                    +-- comparator -- Q, QB --> sar_ctrl
+          drv x28 ------+- cdac N (256 ... 1 + X) ---- TOPN -+ INP
+ VREF -20R- drv supply            VCM -1k- topsw -- TOPP, TOPN
+ CLK 1.2 MHz --------------------------------------------------------------------> sar_ctrl
+ sar_ctrl -- SMP SMPT CKC DP[9:0] DN[9:0] -- sky130_fd_sc_hd__buf_2 (VDDD) --> sar_analog
+```
+
+Each array holds 512 cap_mim_m3_1 units of 10 fF. Its B9, B8 and B7 groups have four, two and one
+drivers, 64 units a driver, and the smaller groups one each. Each driver first moves its plate
+through a current-limited helper pair and turns its output pair on over 50 to 100 ns, so no plate is
+dragged past its rails by the others through the floating top plate. The top-plate switch topsw
+pairs a high-Vt pMOS with a wide low-Vt nMOS.
+
+## 3. Pins
+
+The analog core has the ports below. Index 9 to 1 of DP and DN drives the groups of 256 to 1 units,
+and index 0 drives the extra unit BX.
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V analog supply and ground |
+| VREF | supply | 1.5 V reference, supplies the bottom-plate drivers |
+| VCM | input | 1.0 V top-plate common mode during sampling |
+| VINP, VINN | input | Differential input, 0 to 1.5 V each |
+| SMP | input | High: bottom plates track the input, drivers three-state |
+| SMPT | input | High: top plates on VCM. Its falling edge is the sampling instant |
+| CKC | input | Comparator clock, high evaluates |
+| DP[9:0], DN[9:0] | input | Bottom-plate driver data of the P and N arrays |
+| CMP, CMPB | output | Comparator decision, CMP high when VINP - VINN exceeds the DAC level |
+
+The controller `sar_ctrl` has the ports below.
+
+| Pin | Direction | Function |
+|---|---|---|
+| clk | input | 1.2 MHz bit clock |
+| rst_n | input | Asynchronous reset, active low |
+| cmp | input | Decision, read through a kit inverter on CMPB |
+| smp, smpt, ckc, dp[9:0], dn[9:0] | output | Controls of the analog core |
+| data[9:0], valid | output | Code, valid for one cycle after each conversion |
+
+## 4. Timing of a conversion
+
+A conversion takes twelve cycles of T = 833.3 ns, and cycle k starts at the rising clock edge kT.
+The P array holds the trial word B on its groups of 256 to 1 units and the N array its complement,
+so the first nine decisions find B and the tenth raises the P array's extra unit alone. The code is
+2B + D0, the transfer is mid-rise, floor(512 vin / VREF + 512), and one LSB is VREF / 512 = 2.93 mV
+differential. The sequence is given below.
+
+| Time | Event |
+|---|---|
+| 0 to 2T | SMP and SMPT high. Top plates on VCM, bottom plates track the input, drivers three-state |
+| 1.5T | SMPT falls, the top plates float. This is the sampling instant |
+| 2T | SMP falls, the input switches open, and the drivers set B = 256 |
+| (k + 0.5)T, k = 2 to 11 | CKC rises and the comparator evaluates, then holds its decision for 412 ns |
+| (k + 1)T | The controller takes CMP and updates DP and DN. CKC falls and the DAC settles for 417 ns |
+| 12T | data and valid are presented for one cycle, and the next sampling phase starts |
+
+The controller's cocotb testbench in Icarus checks every half cycle of this sequence against a
+Python model, and the phase edges of SMP, SMPT, CKC and valid to the exact clock edge (section 10).
+
+## 5. Electrical characteristics
+
+The locked corners are listed below. Resistors and capacitors are high at ss and low at ff, and every
+corner has VREF = 1.5 V and VCM = 1.0 V, each through its source impedance (20 Ohm and 1 kOhm).
+
+| Corner | Process | VDD (V) | Temperature (C) | Passives |
+|---|---|---:|---:|---|
+| tt | tt | 1.80 | 27 | nominal |
+| ss_cold | ss | 1.62 | -20 | high |
+| ss_hot | ss | 1.62 | 85 | high |
+| ff_hot | ff | 1.98 | 85 | low |
+
+The converter's rows are listed below at each corner. Code error is the worst over the six DC levels
+of the specification (±0.19, ±0.57 and ±0.95 of full scale), each converted on transistors after the
+opposite level. Model agreement is the model's DC-mode code against the transistor code of the same
+run.
+
+| Corner | Code error, worst level (LSB) | Model agreement, worst level (LSB) | Levels the model matches exactly | Power, worst level (uW) |
+|---|---:|---:|---:|---:|
+| tt | 0.66 | 1 | 5 of 6 | 6.00 |
+| ss_cold | 0.34 | 1 | 5 of 6 | 5.32 |
+| ss_hot | 0.90 | 1 | 3 of 6 | 5.71 |
+| ff_hot | 0.66 | 1 | 2 of 6 | 14.02 |
+| Limit | 2 at tt, 3 every corner | 1 every corner | | 20 at tt |
+
+The code error and power come from schematic transistors with the extracted comparator, and the
+agreement compares the model with them. Power at ff_hot is not a row of the specification, and most
+of it is drawn from VDD (section 8).
+
+The six levels convert at the typical corner as listed below. The ideal centre is
+512 vin / VREF + 511.5, and the model's code is its DC mode with this corner's block figures.
+
+| vin (V) | Code | Ideal centre | Error (LSB) | Model code | Model threshold (mV, at the pins) |
+|---:|---:|---:|---:|---:|---:|
+| -1.425 | 25 | 25.10 | 0.10 | 25 | -0.060 |
+| -0.855 | 220 | 219.66 | 0.34 | 220 | -0.038 |
+| -0.285 | 414 | 414.22 | 0.22 | 414 | -0.064 |
+| 0.285 | 609 | 608.78 | 0.22 | 609 | -0.182 |
+| 0.855 | 804 | 803.34 | 0.66 | 803 | -0.207 |
+| 1.425 | 998 | 997.90 | 0.10 | 998 | -0.191 |
+
+The model's threshold is the comparator's flip point with both arrays and their drivers at its pins,
+at the words of each level's tenth decision, so the kickback into the floating top plates is inside
+it. Within about 1 mV of that point the decisions come out in a mixed order on transistors, and the
+threshold is the middle of that band.
+
+![DC code error at the six levels over the corners](plots/code-error.png)
+
+## 6. Comparator
+
+The comparator rows are simulated on the extracted netlist of the drawn core, loaded with equal kit
+inverters on Q and QB and driven through the top-plate impedance. The noise figure is an estimate
+from .noise over the integration window, because ngspice devices are silent in transient. The offset
+sigma comes from 30 fixed-seed mismatch samples at tt.
+
+| Corner | Held current (nA) | Delay at 1 mV (ns) | Input noise, estimate (uV rms) |
+|---|---:|---:|---:|
+| tt | 0.89 | 2.09 | 243 |
+| ss_cold | 0.78 | 2.66 | 254 |
+| ss_hot | 1.13 | 3.06 | 332 |
+| ff_hot | 2.00 | 2.07 | 261 |
+| Limit | 100 | 5 | 800 (stretch 500) |
+
+The offset sigma is 3.38 mV at tt against a limit of 8 mV.
+
+The delay misses the architecture's 2 ns design target at every corner, because the drawn
+first-stage wiring adds about 18 fF to fn and fp. The 5 ns limit is met.
+
+![Comparator delay and noise over the corners](plots/comparator.png)
+
+## 7. Dynamic performance
+
+SNDR comes from the error model. Its parameters are simulated at each corner by the bench itself:
+the array groups and the top plate's other capacitance from an AC point, driver settling from one
+driver into 64 units, the comparator's threshold with both arrays and their drivers at its pins, and
+the comparator noise from the noise bench's deck. The unit mismatch is the kit's MIM coefficient over
+the unit's area (0.2253 % a unit), kT/C is that of the sampled top plate at the corner's temperature,
+and the model converts a coherent -1 dBFS sine of 943 cycles in 4096 samples (23.02 kHz) with seeded
+noise and mismatch. The figures are listed below.
+
+| Corner | Unit (fF) | Top-plate parasitic (fF) | Attenuation | Threshold at mid-scale (mV) | Noise at the pins (uV rms) | kT/C at the pins (uV rms) | Settling residue | SNDR (dB) | ENOB (bits) |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|
+| tt | 9.999 | 346.9 | 0.937 | -0.234 | 243 | 27.5 | 6.1e-9 | 60.50 | 9.76 |
+| ss_cold | 12.117 | 351.7 | 0.946 | -0.119 | 255 | 23.1 | 5.6e-8 | 60.45 | 9.75 |
+| ss_hot | 12.117 | 353.1 | 0.946 | -0.119 | 331 | 27.5 | 1.3e-7 | 60.16 | 9.70 |
+| ff_hot | 8.159 | 342.0 | 0.924 | -0.321 | 261 | 33.1 | 8.9e-10 | 60.47 | 9.75 |
+
+The specification asks for at least 56 dB at the worst corner, and its stretch row for 59 dB. Both
+are met. The ideal 10-bit figure at -1 dBFS is 60.96 dB. The planted fault of 65 units on the B7
+group lowers the model's SNDR to 50.34 to 50.40 dB at the four corners.
+
+![Model output spectrum at the worst corner](plots/spectrum.png)
+
+The Walden figure of merit, P / (2^ENOB fs), is 69 fJ per conversion step at tt, from the power
+row's worst level (6.00 uW) and the model's ENOB at tt. In the model, noise at the comparator
+costs less than the same noise at the input, because a wrong decision leaves an error no larger than
+the residue it was made on.
+
+The model was also compared with the transistor mismatch run at the six levels (docs/model-spread.md).
+Its nominal codes match the transistors' within 1 LSB, but its code spread is 1.4 to 2.3 times theirs.
+The model's spread comes from the comparator offset that it draws alone (3.38 mV sigma at the pins,
+from 30 samples of the offset bench), because capacitor mismatch moves no code at these levels. The
+transistor spread of 0.70 to 0.84 LSB corresponds to about 1.9 to 2.3 mV at the pins, and ten samples
+leave it uncertain by about a quarter, so the cause of the difference was not settled. The
+comparison is recorded as a miss at -0.855 V, where the ratio exceeds 2.
+
+## 8. Power
+
+Average power over the judged conversion is listed below by supply at each corner, from the level
+with the largest total. Logic power on VDDD is excluded.
+
+| Corner | Level (V) | VDD (uW) | VREF (uW) | Total (uW) |
+|---|---:|---:|---:|---:|
+| tt | -1.425 | 3.82 | 2.18 | 6.00 |
+| ss_cold | -1.425 | 2.73 | 2.59 | 5.32 |
+| ss_hot | -1.425 | 3.12 | 2.58 | 5.71 |
+| ff_hot | -1.425 | 12.19 | 1.83 | 14.02 |
+
+The specification's limit is 20 uW at tt. Which devices draw the VDD power at ff_hot was not
+examined.
+
+## 9. Layout
+
+The comparator core is drawn by layout/comparator.tcl with the kit's device generators. The input
+pair is split into four fingers a side in a 2 x 2 common centroid (ABBA over BAAB) with dummies at
+the ends, the switches and cross-coupled pairs are mirrored about the same axis, and the integration
+capacitors sit as MIM above the first stage. It is 684 um2, has zero DRC errors, and matches its
+schematic in LVS (signoff/comparator.toml, same run). The DAC, switches and drivers are not drawn.
+
+![Drawn comparator core](comparator-layout.png)
+
+## 10. Controller
+
+sar_ctrl is verified by a self-checking cocotb testbench in Icarus around a Python model of the
+binary search and the sequence of section 4 (codes 0, 1023, each bit boundary and 200 random inputs),
+with a reset test that counts every output bit left x or z after reset. It goes through the stock
+OpenROAD flow on sky130_fd_sc_hd at the 1.2 MHz clock, with slow (ss, 100 C, 1.60 V) and fast (ff,
+-40 C, 1.95 V) Liberty and a 5 % derate. Both Liberty corners lie beyond the converter's supply and
+temperature range. The figures are listed below.
+
+| Row | Figure | Limit |
+|---|---:|---|
+| logic_bench, failed checks (46398 run) | 0 | 0 |
+| logic_reset, output bits unknown after reset | 0 | 0 |
+| flow_violations, routing DRC violations | 0 | 0 |
+| flow_slack_slow, worst of setup and hold (ns) | 0.935 | at least 0 |
+| flow_slack_fast, worst of setup and hold (ns) | 0.287 | at least 0 |
+
+Hold sets both slack figures. The worst setup slack is 7.21 ns at the slow corner and 9.07 ns at the
+fast one, against a 10 ns budget from each clock edge to the analog core. The planted fault, in which
+the result register takes the trial word instead of the tenth decision, fails logic_bench.
+
+## 11. Crossings of the ranges
+
+The specification's ranges cross outside the locked corners. signoff/crossings.toml runs four of
+them with the project's own limits (ff and ss at 1.62 V and 85 C and at 1.98 V and -20 C, each with
+high or low passives), in the same run. Every row passes there: the worst code error is 0.90 LSB, model agreement at most 1 LSB, SNDR at
+least 60.07 dB, held current at most 1.78 nA, delay at most 2.90 ns and noise at most 353 uV on the
+extracted comparator, and no plate goes more than 67 mV beyond its rails. docs/crossings.md tabulates every row.
+
+## 12. Not yet met
+
+Every row of the specification is met in this run, and signoff/pending is empty. The items below are
+not rows of the specification and stay open.
+
+- The comparator delay misses the architecture's 2 ns design target (section 6).
+- The model's code spread under mismatch is 1.4 to 2.3 times that of the transistor mismatch run,
+  a miss at -0.855 V (section 7).
+- The runt-pulse gate on CKC is covered neither by the cocotb testbench, whose zero-delay RTL makes no
+  runt, nor by static timing, which creates no clock-gating check on it.
+- The DAC, its switches and drivers are not drawn.
