@@ -48,7 +48,8 @@ current on the extracted netlist, both of its planted faults caught), and so do 
 of the specification's ranges (signoff/crossings.toml). The comparator delay misses the
 architecture's 2 ns design target at every corner, and the error model's code spread under mismatch
 is up to 2.3 times that of the transistor mismatch run (docs/model-spread.md), both recorded in the
-datasheet's last section. signoff/pending is empty.
+datasheet's last section. signoff/pending holds no row of the specification, only these two items
+and the gate that keeps runt pulses off CKC, which neither the cocotb bench nor static timing checks.
 
 ## 2. Getting started
 

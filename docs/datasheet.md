@@ -189,7 +189,8 @@ row's worst level (6.00 uW) and the model's ENOB at tt. In the model, noise at t
 costs less than the same noise at the input, because a wrong decision leaves an error no larger than
 the residue it was made on.
 
-The model was also compared with the transistor mismatch run at the six levels (docs/model-spread.md).
+The model was also compared at the six levels with the transistor mismatch run of commit 498be90, which
+holds the same circuits (docs/model-spread.md, made by `make model-spread` at commit 7f03c3c).
 Its nominal codes match the transistors' within 1 LSB, but its code spread is 1.4 to 2.3 times theirs.
 The model's spread comes from the comparator offset that it draws alone (3.38 mV sigma at the pins,
 from 30 samples of the offset bench), because capacitor mismatch moves no code at these levels. The
@@ -253,8 +254,8 @@ extracted comparator, and no plate goes more than 67 mV beyond its rails. docs/c
 
 ## 12. Not yet met
 
-Every row of the specification is met in this run, and signoff/pending is empty. The items below are
-not rows of the specification and stay open.
+Every row of the specification is met in this run. The items below are not rows of the
+specification and stay open, and the first three are listed in signoff/pending.
 
 - The comparator delay misses the architecture's 2 ns design target (section 6).
 - The model's code spread under mismatch is 1.4 to 2.3 times that of the transistor mismatch run,
