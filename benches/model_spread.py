@@ -7,8 +7,10 @@ import argparse
 import csv
 import re
 import statistics
+import os
 import subprocess
 import sys
+from dataclasses import replace
 from datetime import date
 from pathlib import Path
 
@@ -80,6 +82,8 @@ def main():
     # block simulations at tt, in the folder of one model_sndr run
     signoff_sim("model_sndr", "--corner", "tt")
     folder = SIM / "namquill.sim.model_sndr" / "spec" / "model_sndr" / "tt"
+    # that run's start-up file, so these runs see ngspice as the sign-off does
+    os.environ["SPICE_USERINIT_DIR"] = str(SIM / "namquill.sim.model_sndr" / "spice")
     header, netlist = folder / "header.spice", folder / "cells.spice"
     farads, parasitic = blocks.capacitance(folder / "spread", header, netlist)
     residue = blocks.settling(folder / "spread", header, netlist)
@@ -95,9 +99,7 @@ def main():
         for seed in range(1, args.samples + 1):
             capacitors.append(int(Converter(nominal, mismatch=np.random.default_rng(seed)).convert([vin])[0]))
             generator = np.random.default_rng(seed)
-            drawn = Parameters(group_farads=farads, group_sigma=sigma_group, parasitic_farads=parasitic,
-                               offset_volts=offset + sigma_offset * generator.standard_normal(),
-                               noise_volts=0.0, settle_residue=residue, **CORNER)
+            drawn = replace(nominal, offset_volts=offset + sigma_offset * generator.standard_normal())
             codes.append(int(Converter(drawn, mismatch=generator).convert([vin])[0]))
         rows.append((vin, int(Converter(nominal).convert([vin])[0]), codes, capacitors))
 

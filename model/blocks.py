@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from .netlist import GROUPS
+from .sar import bits_of, words_n
 from .spice import SimulationError, figures, measures, run
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -141,13 +142,12 @@ def split_analog():
 def state_words(code):
     """Trial words of the tenth decision that ends in this code."""
     trial = (code & 0x3FE) | 1
-    return trial, (~trial & 0x3FE) | 1
+    return trial, words_n(trial)
 
 
 def level_ratio(farads, word_p, word_n):
     """Threshold input of these words over VREF: sum C_i (D_Pi - D_Ni) / sum C_i."""
-    shifts = np.arange(len(GROUPS) - 1, -1, -1)
-    difference = ((word_p >> shifts) & 1) - ((word_n >> shifts) & 1)
+    difference = bits_of([word_p])[0] - bits_of([word_n])[0]
     return float(np.asarray(farads) @ difference / np.sum(farads))
 
 
@@ -238,7 +238,7 @@ def offset_sweep(folder, header, netlist, code, farads, window, decisions=12):
 
 
 def threshold(pins, decided):
-    """Midpoint of the first pin voltage decided high and the last decided low below it."""
+    """Midpoint of the lowest pin voltage decided high and the highest decided low."""
     pins = np.asarray(pins, dtype=float)
     decided = np.asarray(decided, dtype=bool)
     if decided.all() or not decided.any():

@@ -2,6 +2,7 @@
 # spice.py   ngspice runs and their printed figures
 # ==============================================================================
 
+import os
 import re
 import subprocess
 from pathlib import Path
@@ -34,10 +35,14 @@ def measures(text):
 
 def run(folder, name, deck):
     """Write NAME.sp in folder, run ngspice in batch, and return the log."""
+    # The sign-off's start-up file sets one thread a run and the kit's HSPICE
+    # compatibility. A .spiceinit in the run folder would replace it, so none is
+    # written, and a run without it fails.
+    startup = os.environ.get("SPICE_USERINIT_DIR")
+    if not startup or not (Path(startup) / ".spiceinit").is_file():
+        raise SimulationError("SPICE_USERINIT_DIR names no .spiceinit; run this through signoff")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    # one thread a run, as in the sign-off's own runs
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
     path = folder / f"{name}.sp"
     path.write_text(deck)
     done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)

@@ -14,7 +14,7 @@ CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT))
 
 from model import blocks, corner, netlist, sar, spectrum  # noqa: E402
-from model.spice import SimulationError, measures  # noqa: E402
+from model.spice import SimulationError, measures, run  # noqa: E402
 
 UNITS = np.array([256, 128, 64, 32, 16, 8, 4, 2, 1, 1], dtype=float)
 SAMPLES = 4096
@@ -285,3 +285,13 @@ def test_measures_refuses_failed_and_repeated_lines():
         measures("c_top = 1\nc_top = 2\n")
     with pytest.raises(SimulationError):
         measures(".meas tran vd_0 find v(x) at=1u failed!\n")
+
+
+def test_run_without_the_signoff_start_up_file_fails(tmp_path, monkeypatch):
+    monkeypatch.delenv("SPICE_USERINIT_DIR", raising=False)
+    with pytest.raises(SimulationError, match="SPICE_USERINIT_DIR"):
+        run(tmp_path, "deck", "title\n.end\n")
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path / "empty"))
+    with pytest.raises(SimulationError, match="SPICE_USERINIT_DIR"):
+        run(tmp_path, "deck", "title\n.end\n")
+    assert not (tmp_path / ".spiceinit").exists()
