@@ -220,6 +220,15 @@ sweep. The sampled level is now computed from the simulated groups, sum C_i (D_P
 and a sweep that never moves the decision is run once more over four times the range. The fault then
 gives 50.34 to 50.40 dB at the four corners.
 
+**Model runs without the kit's compatibility mode.** The first model runs wrote a .spiceinit into
+each run folder to hold ngspice to one thread. ngspice reads that file instead of the sign-off's own
+start-up file, which also sets `ngbehavior=hsa` for the kit and ten printed digits, so convert and the
+model's block runs simulated the kit in another mode. At ss_hot, -0.95 of full scale, convert then gave
+code 26 (0.90 LSB) where the sign-off's start-up file gives 25 (0.10 LSB). The runs now write no
+start-up file and fail when SPICE_USERINIT_DIR names none, and `make model-spread` points it at the
+folder of its own `signoff sim`. The figures of the notes above in this section were met in that
+mode.
+
 **Differential measure refused.** `.meas tran find v(xadc.topn,xadc.topp)` failed with 'no such
 vector' in batch mode. Each top plate is measured on its own and the difference is taken in Python.
 
