@@ -16,8 +16,8 @@ corner and the layout.
 ## 1. Results
 
 The table below gives each row of the specification with its worst figure over the locked corners
-(tt, ss_cold, ss_hot, ff_hot). Every figure comes from one run, the CI run of commit 7f03c3c on
-2026-12-25 (`.ci/run` on a clean clone with an empty HOME, 28 min 30 s on 8 cores, 157 tests passed,
+(tt, ss_cold, ss_hot, ff_hot). Every figure comes from one run, the CI run of commit 837bc8f on
+2026-12-25 (`.ci/run` on a clean clone with an empty HOME, 20 min 6 s on 8 cores, 158 tests passed,
 SIGNOFF PASS for each configuration). The comparator rows are simulated on the drawn core's
 extracted netlist, and the DAC, switches, drivers and kit gates on their schematics with junction
 areas and estimated wire loads.
@@ -30,11 +30,11 @@ areas and estimated wire loads.
 | comp_noise_stretch | at most 500 uV rms | 332 uV rms | ss_hot | extracted, .noise estimate |
 | comp_offset_sigma | at most 8 mV | 3.38 mV | tt, 30 samples | extracted core, mismatch |
 | dc_code_error_tt | within 2 LSB | 0.66 LSB | tt, +0.57 of full scale | schematic, extracted comparator |
-| dc_code_error | within 3 LSB | 0.90 LSB | ss_hot, -0.95 of full scale | schematic, extracted comparator |
+| dc_code_error | within 3 LSB | 0.66 LSB | tt, ss_hot and ff_hot, ±0.57 of full scale | schematic, extracted comparator |
 | power | at most 20 uW | 6.00 uW | tt, -0.95 of full scale | schematic, extracted comparator |
 | sndr | at least 56 dB | 60.16 dB | ss_hot | model |
 | sndr_stretch | at least 59 dB | 60.16 dB | ss_hot | model |
-| model_agreement | within 1 LSB | 1 LSB | 9 of 24 runs, every corner | model against schematic transistors |
+| model_agreement | within 1 LSB | 1 LSB | 7 of 24 runs, every corner | model against schematic transistors |
 | logic_bench | 0 | 0 failed checks of 46398 | | RTL, Icarus |
 | logic_reset | 0 | 0 unknown bits | | RTL, Icarus |
 | flow_violations | 0 | 0 | | routed sky130_fd_sc_hd |

@@ -7,8 +7,8 @@ comparator, and a SystemVerilog controller runs the binary search. In the compar
 under the low-Vt input pair are gated from the opposite first-stage node, so the losing branch opens
 once the decision is made and a held decision costs only leakage.
 
-Every figure below comes from one run, the CI run of commit 7f03c3c (`.ci/run` on a clean clone with an
-empty HOME, 28 min 30 s on 8 cores), unless the text names another. Each figure says whether it comes from
+Every figure below comes from one run, the CI run of commit 837bc8f (`.ci/run` on a clean clone with an
+empty HOME, 20 min 6 s on 8 cores), unless the text names another. Each figure says whether it comes from
 the error model, from schematics or from the extracted comparator core. Schematics carry junction
 areas and estimated wire loads, and the comparator core is simulated from its drawn layout in every
 bench that holds it.
@@ -112,8 +112,8 @@ run.
 |---|---:|---:|---:|---:|
 | tt | 0.66 | 1 | 5 of 6 | 6.00 |
 | ss_cold | 0.34 | 1 | 5 of 6 | 5.32 |
-| ss_hot | 0.90 | 1 | 3 of 6 | 5.71 |
-| ff_hot | 0.66 | 1 | 2 of 6 | 14.02 |
+| ss_hot | 0.66 | 1 | 5 of 6 | 5.77 |
+| ff_hot | 0.66 | 1 | 2 of 6 | 13.93 |
 | Limit | 2 at tt, 3 every corner | 1 every corner | | 20 at tt |
 
 The code error and power come from schematic transistors with the extracted comparator, and the
@@ -128,8 +128,8 @@ The six levels convert at the typical corner as listed below. The ideal centre i
 | -1.425 | 25 | 25.10 | 0.10 | 25 | -0.060 |
 | -0.855 | 220 | 219.66 | 0.34 | 220 | -0.038 |
 | -0.285 | 414 | 414.22 | 0.22 | 414 | -0.064 |
-| 0.285 | 609 | 608.78 | 0.22 | 609 | -0.182 |
-| 0.855 | 804 | 803.34 | 0.66 | 803 | -0.207 |
+| 0.285 | 609 | 608.78 | 0.22 | 609 | -0.179 |
+| 0.855 | 804 | 803.34 | 0.66 | 803 | -0.208 |
 | 1.425 | 998 | 997.90 | 0.10 | 998 | -0.191 |
 
 The model's threshold is the comparator's flip point with both arrays and their drivers at its pins,
@@ -173,10 +173,10 @@ noise and mismatch. The figures are listed below.
 
 | Corner | Unit (fF) | Top-plate parasitic (fF) | Attenuation | Threshold at mid-scale (mV) | Noise at the pins (uV rms) | kT/C at the pins (uV rms) | Settling residue | SNDR (dB) | ENOB (bits) |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|---:|
-| tt | 9.999 | 346.9 | 0.937 | -0.234 | 243 | 27.5 | 6.1e-9 | 60.50 | 9.76 |
-| ss_cold | 12.117 | 351.7 | 0.946 | -0.119 | 255 | 23.1 | 5.6e-8 | 60.45 | 9.75 |
-| ss_hot | 12.117 | 353.1 | 0.946 | -0.119 | 331 | 27.5 | 1.3e-7 | 60.16 | 9.70 |
-| ff_hot | 8.159 | 342.0 | 0.924 | -0.321 | 261 | 33.1 | 8.9e-10 | 60.47 | 9.75 |
+| tt | 9.999 | 346.9 | 0.936 | -0.234 | 243 | 27.5 | 6.1e-9 | 60.50 | 9.76 |
+| ss_cold | 12.117 | 351.7 | 0.946 | -0.112 | 254 | 23.1 | 5.5e-8 | 60.47 | 9.75 |
+| ss_hot | 12.117 | 353.1 | 0.946 | -0.116 | 332 | 27.5 | 1.3e-7 | 60.16 | 9.70 |
+| ff_hot | 8.159 | 342.0 | 0.924 | -0.907 | 261 | 33.1 | 8.9e-10 | 60.50 | 9.76 |
 
 The specification asks for at least 56 dB at the worst corner, and its stretch row for 59 dB. Both
 are met. The ideal 10-bit figure at -1 dBFS is 60.96 dB. The planted fault of 65 units on the B7
@@ -190,7 +190,7 @@ costs less than the same noise at the input, because a wrong decision leaves an 
 the residue it was made on.
 
 The model was also compared at the six levels with the transistor mismatch run of commit 498be90, which
-holds the same circuits (docs/model-spread.md, made by `make model-spread` at commit 7f03c3c).
+holds the same circuits (docs/model-spread.md, made by `make model-spread` at commit 837bc8f).
 Its nominal codes match the transistors' within 1 LSB, but its code spread is 1.4 to 2.3 times theirs.
 The model's spread comes from the comparator offset that it draws alone (3.38 mV sigma at the pins,
 from 30 samples of the offset bench), because capacitor mismatch moves no code at these levels. The
@@ -207,8 +207,8 @@ with the largest total. Logic power on VDDD is excluded.
 |---|---:|---:|---:|---:|
 | tt | -1.425 | 3.82 | 2.18 | 6.00 |
 | ss_cold | -1.425 | 2.73 | 2.59 | 5.32 |
-| ss_hot | -1.425 | 3.12 | 2.58 | 5.71 |
-| ff_hot | -1.425 | 12.19 | 1.83 | 14.02 |
+| ss_hot | -1.425 | 3.17 | 2.60 | 5.77 |
+| ff_hot | -1.425 | 12.10 | 1.83 | 13.93 |
 
 The specification's limit is 20 uW at tt. Which devices draw the VDD power at ff_hot was not
 examined.
@@ -248,8 +248,8 @@ the result register takes the trial word instead of the tenth decision, fails lo
 
 The specification's ranges cross outside the locked corners. signoff/crossings.toml runs four of
 them with the project's own limits (ff and ss at 1.62 V and 85 C and at 1.98 V and -20 C, each with
-high or low passives), in the same run. Every row passes there: the worst code error is 0.90 LSB, model agreement at most 1 LSB, SNDR at
-least 60.07 dB, held current at most 1.78 nA, delay at most 2.90 ns and noise at most 353 uV on the
+high or low passives), in the same run. Every row passes there: the worst code error is 0.66 LSB, model agreement at most 1 LSB, SNDR at
+least 60.08 dB, held current at most 1.78 nA, delay at most 2.90 ns and noise at most 353 uV on the
 extracted comparator, and no plate goes more than 67 mV beyond its rails. docs/crossings.md tabulates every row.
 
 ## 12. Not yet met

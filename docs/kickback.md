@@ -3,7 +3,7 @@
 The differential top-plate shift, TOPP - TOPN, over the 0.5 ns after CKC rises is printed by the
 bench plate_swing at the first and the last decision of a conversion at +0.95 and -0.95 of full
 scale. The figures below come from the runs of `signoff run signoff/namquill.toml` and
-`signoff run signoff/crossings.toml` at commit 7f03c3c, read on 2026-12-25 by
+`signoff run signoff/crossings.toml` at commit 837bc8f, read on 2026-12-25 by
 `make kickback` (schematic DAC, switches and drivers, extracted comparator). One LSB is 2.93 mV. The shift at the
 last decision is a code-dependent error. The error model takes its systematic offset from a threshold run with both arrays and their drivers at the comparator pins (model_offset_mv of convert), so this kickback is inside that figure.
 

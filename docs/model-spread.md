@@ -2,7 +2,7 @@
 
 The error model converted the six DC levels at tt with capacitor mismatch and a comparator offset
 drawn for each of 10 fixed seeds, by `make model-spread` on 2026-12-25 at commit
-7f03c3c. Its parameters came from block simulations at tt in that run: the array and its top-plate
+837bc8f. Its parameters came from block simulations at tt in that run: the array and its top-plate
 parasitics, driver settling, the comparator threshold with the DAC at its pins at each level's last
 decision, and the comparator offset sigma of the offset bench over 30 mismatch samples,
 3.38 mV. The model has no noise here, because the transistor transient has none. The
