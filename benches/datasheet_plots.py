@@ -23,7 +23,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from model.spectrum import RecordError, enob, read_record, sndr_db  # noqa: E402
+from model.spectrum import RecordError, enob, power_spectrum, read_record, sndr_db  # noqa: E402
 from records import commit  # noqa: E402
 
 RUN = ROOT / "build" / "signoff" / "namquill"
@@ -76,8 +76,7 @@ def spectrum_plot(found, run, label, out):
         raise PlotError(f"the record at {worst} gives {figure:.3f} dB, the run printed {sndr[worst]:.3f} dB")
 
     samples = codes.size
-    power = np.abs(np.fft.rfft(codes - codes.mean())) ** 2
-    power[1:-1] *= 2
+    power = power_spectrum(codes)
     full_scale = (1024 / 2) ** 2 * samples ** 2 / 2           # a full-scale sine's bin
     level = 10 * np.log10(np.maximum(power, 1e-30) / full_scale)
     hertz = np.arange(power.size) * RATE_HZ / samples

@@ -24,9 +24,9 @@ from model import blocks  # noqa: E402
 from model.netlist import dac_groups  # noqa: E402
 from model.sar import Converter, Parameters, ideal_code  # noqa: E402
 from model.spice import SimulationError  # noqa: E402
+from mismatch import LEVELS  # noqa: E402  (the levels of the record it is compared with)
 from records import commit  # noqa: E402
 
-LEVELS = [-1.425, -0.855, -0.285, 0.285, 0.855, 1.425]
 CONFIG = "signoff/namquill.toml"
 CORNER = {"vref": 1.5, "vcm": 1.0, "temp_c": 27.0}
 SIM = ROOT / "build" / "signoff"

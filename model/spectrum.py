@@ -40,20 +40,25 @@ def check_record(codes, cycles):
     return codes
 
 
-def sndr_db(codes, cycles):
-    """Signal over everything else but DC, from one coherent record, no window.
+def power_spectrum(codes):
+    """One-sided power of bins 0 to N/2, mean removed, no window.
 
-    The one-sided power spectrum counts bins 1 to N/2 - 1 twice and the Nyquist
-    bin once. The signal must be the largest bin, so a record at the wrong rate
-    or with the wrong cycle count fails instead of giving a figure.
+    Bins 1 to N/2 - 1 count twice, the Nyquist bin once and DC not at all.
     """
-    codes = check_record(codes, cycles)
-    samples = codes.size
+    codes = np.asarray(codes, dtype=float)
     power = np.abs(np.fft.rfft(codes - codes.mean())) ** 2
-    weight = np.full(power.size, 2.0)
-    weight[0] = 0.0
-    weight[-1] = 1.0
-    power = power * weight
+    power[1:-1] *= 2
+    power[0] = 0.0
+    return power
+
+
+def sndr_db(codes, cycles):
+    """Signal over everything else but DC, from one coherent record.
+
+    The signal must be the largest bin, so a record at the wrong rate or with
+    the wrong cycle count fails instead of giving a figure.
+    """
+    power = power_spectrum(check_record(codes, cycles))
     if np.argmax(power) != cycles:
         raise RecordError(f"the largest bin is {np.argmax(power)}, not the signal's bin {cycles}")
     signal = power[cycles]
