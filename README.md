@@ -16,9 +16,10 @@ corner and the layout.
 ## 1. Results
 
 The table below gives each row of the specification with its worst figure over the locked corners
-(tt, ss_cold, ss_hot, ff_hot). Every figure comes from one run, the CI run of commit 837bc8f on
-2026-12-25 (`.ci/run` on a clean clone with an empty HOME, 20 min 6 s on 8 cores, 158 tests passed,
-SIGNOFF PASS for each configuration). The comparator rows are simulated on the drawn core's
+(tt, ss_cold, ss_hot, ff_hot). Every figure comes from one run, the CI run of commit ee07617 on
+2026-12-25 (`.ci/run` on a clean clone with an empty HOME, 19 min 46 s on 8 cores, 158 tests passed,
+SIGNOFF PASS for each configuration). Its values.csv of each configuration is identical to that of
+the CI run of commit 837bc8f, which the datasheet and the tables in docs/ name. The comparator rows are simulated on the drawn core's
 extracted netlist, and the DAC, switches, drivers and kit gates on their schematics with junction
 areas and estimated wire loads.
 
