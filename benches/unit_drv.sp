@@ -14,9 +14,11 @@ rz zs z 100
 vd ds 0 pwl(0 0 200n 0 202n {vdd} 700n {vdd} 702n 0 1200n 0 1202n {vdd} 3000n {vdd} 3002n 0)
 rd ds d 100
 
-* ---- driver and its load, the B9 group of one array ----------------------------
+* ---- one of the four B9 drivers and its 64 units -------------------------------
 xdut vdd 0 vref d z out drv
-xload 0 out 0 0 0 0 0 0 0 0 0 cdac
+* its share of the estimated wire load on B9
+xload 0 out sky130_fd_pr__cap_mim_m3_1 W=2.086 L=2.086 m=64 mult=64
+cwload out 0 32f
 
 .control
 set num_threads=1

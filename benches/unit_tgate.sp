@@ -5,13 +5,15 @@ Namquill unit_tgate
 
 vvdd vdd 0 {vdd}
 
-* ---- input switch into the B9 group ---------------------------------------------
+* ---- input switch into the 256 units of B9 -------------------------------------
 * full-scale steps both ways, then steps into the 0.9 V dead zone from each side
 vin ins 0 pwl(0 0 100n 0 102n 1.5 1400n 1.5 1402n 0 2700n 0 2702n 0.9
 + 4000n 0.9 4002n 1.5 5300n 1.5 5302n 0.9)
 rin ins in 1k
 xsin vdd 0 in b9 vdd tgate
-xcin 0 b9 0 0 0 0 0 0 0 0 0 cdac
+* B9 units with their estimated wire load, top plate grounded
+xcin 0 b9 sky130_fd_pr__cap_mim_m3_1 W=2.086 L=2.086 m=256 mult=256
+cwin b9 0 128f
 
 .control
 set num_threads=1

@@ -13,8 +13,11 @@ rcmh cms cmh 1k
 rcml cms cml 1k
 xsth vdd 0 cmh toph st topsw
 xstl vdd 0 cml topl st topsw
-xcth toph 0 0 0 0 0 0 0 0 0 0 cdac
-xctl topl 0 0 0 0 0 0 0 0 0 0 cdac
+* a whole array on each plate, bottom plates grounded
+xcth toph 0 sky130_fd_pr__cap_mim_m3_1 W=2.086 L=2.086 m=512 mult=512
+xctl topl 0 sky130_fd_pr__cap_mim_m3_1 W=2.086 L=2.086 m=512 mult=512
+cwth toph 0 250f
+cwtl topl 0 250f
 .ic v(toph)=1.75 v(topl)=0.25
 
 * ---- hold: reset, open, then push the top plate up or down ------------------------
@@ -27,14 +30,17 @@ rbu  bus bu 1k
 rbd  bds bd 1k
 xshu vdd 0 cmd topu so topsw
 xshd vdd 0 cmd topd so topsw
-xcu  topu bu bu bu bu bu bu bu bu bu bu cdac
-xcd  topd bd bd bd bd bd bd bd bd bd bd cdac
+xcu  topu bu sky130_fd_pr__cap_mim_m3_1 W=2.086 L=2.086 m=512 mult=512
+xcd  topd bd sky130_fd_pr__cap_mim_m3_1 W=2.086 L=2.086 m=512 mult=512
+cwu  topu 0 250f
+cwd  topd 0 250f
 
 * first decision at 0.95 of full scale, held for one bit cycle
 vbf  bfs 0 pwl(0 0.75 500n 0.75 502n 1.4625)
 rbf  bfs bf 1k
 xshf vdd 0 cmd topf so topsw
-xcf  topf bf bf bf bf bf bf bf bf bf bf cdac
+xcf  topf bf sky130_fd_pr__cap_mim_m3_1 W=2.086 L=2.086 m=512 mult=512
+cwf  topf 0 250f
 
 .control
 set num_threads=1

@@ -56,15 +56,15 @@ C {devices/lab_pin.sym} 720 0 0 1 {name=lMP_720_0 lab=VDD}
 T {8 / 1 lvt: carries the inputs above about 0.9 V. L = 1 is longer
 than an input switch needs, and the gate still meets its budget} 640 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 250 0 0 {name=MNI
-L=0.15
-W=0.42
+L=0.35
+W=1
 nf=1
 mult=1
-ad=0.1218
-pd=1.42
-as=0.1218
-ps=1.42
-nrd=0.6905 nrs=0.6905
+ad=0.29
+pd=2.58
+as=0.29
+ps=2.58
+nrd=0.29 nrs=0.29
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -73,25 +73,29 @@ C {devices/lab_pin.sym} 180 250 0 0 {name=lMNI_180_250 lab=S}
 C {devices/lab_pin.sym} 220 220 0 1 {name=lMNI_220_220 lab=SB}
 C {devices/lab_pin.sym} 220 280 0 1 {name=lMNI_220_280 lab=VSS}
 C {devices/lab_pin.sym} 220 250 0 1 {name=lMNI_220_250 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 700 250 0 0 {name=MPI
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 700 250 0 0 {name=MPI
 L=0.15
-W=0.84
+W=1.5
 nf=1
 mult=1
-ad=0.2436
-pd=2.26
-as=0.2436
-ps=2.26
-nrd=0.3452 nrs=0.3452
+ad=0.435
+pd=3.58
+as=0.435
+ps=3.58
+nrd=0.1933 nrs=0.1933
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 680 250 0 0 {name=lMPI_680_250 lab=S}
 C {devices/lab_pin.sym} 720 280 0 1 {name=lMPI_720_280 lab=SB}
 C {devices/lab_pin.sym} 720 220 0 1 {name=lMPI_720_220 lab=VDD}
 C {devices/lab_pin.sym} 720 250 0 1 {name=lMPI_720_250 lab=VDD}
-T {minimum inverter, about 80 fF of p gate to drive} 140 310 0 0 0.2 0.2 {}
+T {1 / 0.35: off while converting, so at least 0.35 long.
+SB falls to 10 % in 0.6 ns at ss_cold} 140 310 0 0 0.2 0.2 {}
+T {1.5 / 0.15 hvt: off while sampling, where a regular-Vt
+0.84 / 0.15 leaked 37 nA at ff_hot. SB rises to 90 %
+under about 80 fF of p gate in 1 ns at ss_cold} 640 310 0 0 0.2 0.2 {}
 C {devices/capa.sym} 200 450 0 0 {name=CWSB
 m=1
 value=2f}

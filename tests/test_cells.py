@@ -1,5 +1,5 @@
 # ==============================================================================
-# test_cells.py   Unit benches of cdac, tgate, drv and topsw against budgets
+# test_cells.py   Leaf cell unit benches and switch device kinds
 # ==============================================================================
 
 import os
@@ -13,6 +13,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
 # locked corners, then the crossings of the specification's ranges
 CORNER_FILES = (ROOT / "signoff" / "namquill.limits.toml", ROOT / "signoff" / "crossings.toml")
 CELLS = ("cdac", "tgate", "drv", "topsw")
@@ -122,3 +123,79 @@ def test_unit_bench_within_budget(bench, corner_name):
         elif not least <= found[name] <= greatest:
             misses.append(f"{name} = {found[name]:g}, outside {least:g} to {greatest:g}")
     assert misses == []
+
+
+# ------------------------------------------------------------------------------
+# Switch devices that are off in a held state
+# ------------------------------------------------------------------------------
+
+# Every device of tgate and topsw is off in one of the held states, so no
+# regular-Vt one may be short: an off pfet_01v8 0.84/0.15 leaks 37 nA at ff_hot.
+REGULAR_VT = {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8"}
+SHORTEST_REGULAR_UM = 0.35
+JUNCTION_KEYS = ("ad", "as", "pd", "ps")
+
+
+def mos_devices(path):
+    lines = []
+    for line in Path(path).read_text().splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    if not any(re.match(r"^\*?\*?\.subckt\s", line, re.I) for line in lines):
+        raise ValueError(f"{path}: no subcircuit")
+
+    devices = []
+    for line in lines:
+        tokens = line.split()
+        models = [token for token in tokens if re.fullmatch(r"sky130_fd_pr__[np]fet_\w+", token)]
+        if not models or tokens[0][0] in "*.":
+            continue
+        params = {key.lower(): value for key, _, value in
+                  (token.partition("=") for token in tokens if "=" in token)}
+        try:
+            length = float(params["l"])
+            for key in JUNCTION_KEYS:
+                float(params[key])
+        except (KeyError, ValueError) as error:
+            raise ValueError(f"{path}: {tokens[0]} has an unreadable length or junction area ({error})") from None
+        devices.append((tokens[0], models[0], length))
+    if not devices:
+        raise ValueError(f"{path}: no MOS device")
+    return devices
+
+
+def short_regular_devices(path):
+    return [name for name, model, length in mos_devices(path)
+            if model in REGULAR_VT and length < SHORTEST_REGULAR_UM]
+
+
+@pytest.mark.parametrize("cell", ["tgate", "topsw"])
+def test_switch_cell_has_no_short_regular_vt_device(cell):
+    path = ROOT / "build" / "cells" / f"{cell}.spice"
+    if not path.is_file():
+        pytest.fail(f"{path} is missing; run 'make netlists' first")
+    assert len(mos_devices(path)) == 4
+    assert short_regular_devices(path) == []
+
+
+def test_short_regular_vt_inverter_is_found():
+    assert short_regular_devices(CASES / "tgate_short_regular.spice") == ["XMNI", "XMPI"]
+
+
+def test_regular_vt_length_boundary():
+    # 0.35 passes, 0.34 fails, and a short hvt device is allowed
+    assert short_regular_devices(CASES / "tgate_regular_boundary.spice") == ["XMPK"]
+
+
+@pytest.mark.parametrize("case", ["tgate_garbled_length.spice", "tgate_no_areas.spice",
+                                  "tgate_resistor.spice", "cdac_no_subckt.spice"])
+def test_unreadable_switch_netlist_fails(case):
+    with pytest.raises(ValueError):
+        short_regular_devices(CASES / case)
+
+
+def test_missing_switch_netlist_fails():
+    with pytest.raises(FileNotFoundError):
+        short_regular_devices(CASES / "no_such_tgate.spice")
