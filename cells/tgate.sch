@@ -74,15 +74,15 @@ C {devices/lab_pin.sym} 220 220 0 1 {name=lMNI_220_220 lab=SB}
 C {devices/lab_pin.sym} 220 280 0 1 {name=lMNI_220_280 lab=VSS}
 C {devices/lab_pin.sym} 220 250 0 1 {name=lMNI_220_250 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 700 250 0 0 {name=MPI
-L=0.15
-W=1.5
+L=1
+W=0.42
 nf=1
 mult=1
-ad=0.435
-pd=3.58
-as=0.435
-ps=3.58
-nrd=0.1933 nrs=0.1933
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0.6905 nrs=0.6905
 sa=0 sb=0 sd=0
 model=pfet_01v8_hvt
 spiceprefix=X
@@ -93,9 +93,11 @@ C {devices/lab_pin.sym} 720 220 0 1 {name=lMPI_720_220 lab=VDD}
 C {devices/lab_pin.sym} 720 250 0 1 {name=lMPI_720_250 lab=VDD}
 T {1 / 0.35: off while converting, so at least 0.35 long.
 SB falls to 10 % in 0.6 ns at ss_cold} 140 310 0 0 0.2 0.2 {}
-T {1.5 / 0.15 hvt: off while sampling, where a regular-Vt
-0.84 / 0.15 leaked 37 nA at ff_hot. SB rises to 90 %
-under about 80 fF of p gate in 1 ns at ss_cold} 640 310 0 0 0.2 0.2 {}
+T {0.42 / 1 hvt: off while sampling, where a regular-Vt
+0.84 / 0.15 leaked 37 nA at ff_hot. Weak on purpose: SB
+rises over a few ns when SMP falls, so the p switch's
+channel charge reaches a small plate slowly enough for its
+driver to hold it (135 mV above VREF with a 1.5 / 0.15)} 640 310 0 0 0.2 0.2 {}
 C {devices/capa.sym} 200 450 0 0 {name=CWSB
 m=1
 value=2f}

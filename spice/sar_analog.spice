@@ -25,10 +25,10 @@ XSP1 VDD VSS VINP BP1 SMP tgate
 XSP0 VDD VSS VINP BP0 SMP tgate
 
 * bottom-plate drivers, three-state while sampling
-* B9, B8 and B7 carry 64 units a driver. With one driver each, B9 was dragged
-* through the floating top plate and lifted it 0.37 V above VDD at ss_hot. Eight
-* and four drivers hold the top plate no better than four and two, but a faster
-* MSB edge pulls the middle groups further below ground (0.55 V at ff_hot).
+* B9, B8 and B7 carry 64 units a driver, so every driver's helper moves its
+* plate at about the same rate and a held group's output pair holds at most 64
+* units. With one driver each, B9 was dragged through the floating top plate and
+* lifted it 0.37 V above VDD at ss_hot.
 XDP9A VDD VSS VREF DP9 SMP BP9 drv
 XDP9B VDD VSS VREF DP9 SMP BP9 drv
 XDP9C VDD VSS VREF DP9 SMP BP9 drv
