@@ -11,7 +11,7 @@ NETLISTS     := $(CELLS:%=build/cells/%.spice)
 COSIM        := build/cosim/sar_cosim.so
 RTL          := rtl/sar_cosim.sv rtl/sar_ctrl.sv
 
-.PHONY: all setup build netlists cosim layout layout-plot check pytest signoff pending demo ron noise-devices mismatch model-spread logic flow plots crossings kickback clean
+.PHONY: all setup build netlists cosim layout layout-plot check pytest signoff pending demo ron noise-devices mismatch model-spread reference logic flow plots crossings kickback clean
 
 all: build
 
@@ -92,13 +92,18 @@ ron: netlists
 noise-devices: netlists
 	$(PYTHON) benches/noise_devices.py
 
-# six DC levels at tt over ten fixed mismatch seeds, recorded in docs
+# six DC levels at tt over seeds 1 to 20, recorded in docs
 mismatch: build
-	$(PYTHON) benches/mismatch.py --samples 10 --out docs/mismatch-codes.md
+	$(PYTHON) benches/mismatch.py --samples 20 --out docs/mismatch-codes.md
 
-# the model's code spread under mismatch against the transistor record above
+# the model's code spread on the same seeds against the transistor record above
 model-spread: build
-	$(PYTHON) benches/model_spread.py --samples 10 --out docs/model-spread.md
+	$(PYTHON) benches/model_spread.py --samples 20 --out docs/model-spread.md
+
+# six DC levels at tt with 20 ps steps over every evaluation against the
+# sign-off's settings, recorded in docs; about ten CPU-minutes a level
+reference: build
+	$(PYTHON) benches/decision_reference.py --out docs/decision-reference.md
 
 # the controller's cocotb bench in Icarus, outside the sign-off
 logic:

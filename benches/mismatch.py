@@ -32,7 +32,7 @@ def code_of(folder):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--samples", type=int, default=10)
+    parser.add_argument("--samples", type=int, default=20)
     parser.add_argument("--out", type=Path, required=True)
     args = parser.parse_args()
 

@@ -5,9 +5,10 @@
 
 import argparse
 import csv
+import math
+import os
 import re
 import statistics
-import os
 import subprocess
 import sys
 from dataclasses import replace
@@ -15,6 +16,7 @@ from datetime import date
 from pathlib import Path
 
 import numpy as np
+from scipy.stats import chi2
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
@@ -30,26 +32,60 @@ from records import commit  # noqa: E402
 CONFIG = "signoff/namquill.toml"
 CORNER = {"vref": 1.5, "vcm": 1.0, "temp_c": 27.0}
 SIM = ROOT / "build" / "signoff"
-ROW = re.compile(r"^\|\s*(-?[0-9.]+)\s*\|\s*[0-9.]+\s*\|\s*(\d+)\s*\|\s*([0-9 ]+?)\s*\|")
+CONFIDENCE = 0.90
 
 
 class SpreadError(Exception):
     pass
 
 
-def transistor_codes(path):
-    """Nominal code and the sample codes of each level from the mismatch record."""
+def transistor_codes(path, samples):
+    """Nominal code and the codes of seeds 1 to `samples` at each level of the mismatch record."""
     if not path.is_file():
         raise SpreadError(f"{path} is missing; run make mismatch first")
+    text = path.read_text()
     found = {}
-    for line in path.read_text().splitlines():
-        if match := ROW.match(line):
-            found[float(match[1])] = (int(match[2]), [int(code) for code in match[3].split()])
+    for line in text.splitlines():
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if not line.startswith("|") or len(cells) < 4:
+            continue
+        try:
+            vin = float(cells[0])
+        except ValueError:
+            continue
+        codes = cells[3].split()
+        if "-" in codes:
+            raise SpreadError(f"{path} lists failed seeds at vin = {vin} V, so its seeds differ from the model's")
+        try:
+            found[vin] = (int(cells[2]), [int(code) for code in codes])
+        except ValueError:
+            raise SpreadError(f"{path} has an unreadable row for vin = {vin} V: {line}") from None
     missing = [vin for vin in LEVELS if vin not in found]
     if missing:
         raise SpreadError(f"{path} has no row for vin = {missing}")
-    made = re.search(r"at commit\s+(\S+)", path.read_text())
+    counts = {len(found[vin][1]) for vin in LEVELS}
+    if counts != {samples}:
+        raise SpreadError(f"{path} holds {sorted(counts)} seeds a level, the model runs seeds 1 to {samples}")
+    made = re.search(r"at commit\s+(\S+)", text)
     return found, made[1] if made else "an unnamed commit"
+
+
+def sigma_interval(values, confidence=CONFIDENCE):
+    """Sample standard deviation and its two-sided chi-square confidence interval."""
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size < 2 or not np.all(np.isfinite(values)):
+        raise SpreadError(f"a sigma needs at least two finite values, got {values.size}")
+    freedom = values.size - 1
+    sigma = float(np.std(values, ddof=1))
+    tail = (1 - confidence) / 2
+    low = sigma * math.sqrt(freedom / chi2.ppf(1 - tail, freedom))
+    high = sigma * math.sqrt(freedom / chi2.ppf(tail, freedom))
+    return sigma, low, high
+
+
+def overlap(first, second):
+    """Whether two (sigma, low, high) intervals share any value."""
+    return first[1] <= second[2] and second[1] <= first[2]
 
 
 def signoff_sim(*arguments):
@@ -71,13 +107,15 @@ def offset_sigma(samples):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--samples", type=int, default=10)
+    parser.add_argument("--samples", type=int, default=20)
     parser.add_argument("--offset-samples", type=int, default=30)
     parser.add_argument("--record", type=Path, default=ROOT / "docs" / "mismatch-codes.md")
     parser.add_argument("--out", type=Path, required=True)
     args = parser.parse_args()
 
-    transistors, transistor_commit = transistor_codes(args.record)
+    if args.samples < 2:
+        raise SpreadError("a sigma needs at least two seeds")
+    transistors, transistor_commit = transistor_codes(args.record, args.samples)
 
     # block simulations at tt, in the folder of one model_sndr run
     signoff_sim("model_sndr", "--corner", "tt")
@@ -103,37 +141,46 @@ def main():
             codes.append(int(Converter(drawn, mismatch=generator).convert([vin])[0]))
         rows.append((vin, int(Converter(nominal).convert([vin])[0]), codes, capacitors))
 
+    percent = f"{100 * CONFIDENCE:g} %"
     lines = [
         "# Namquill model code spread under mismatch",
         "",
         "The error model converted the six DC levels at tt with capacitor mismatch and a comparator offset",
-        f"drawn for each of {args.samples} fixed seeds, by `make model-spread` on {date.today().isoformat()} at commit",
+        f"drawn for each of the seeds 1 to {args.samples}, by `make model-spread` on {date.today().isoformat()} at commit",
         f"{commit()}. Its parameters came from block simulations at tt in that run: the array and its top-plate",
         "parasitics, driver settling, the comparator threshold with the DAC at its pins at each level's last",
         f"decision, and the comparator offset sigma of the offset bench over {args.offset_samples} mismatch samples,",
-        f"{sigma_offset * 1e3:.2f} mV. The model has no noise here, because the transistor transient has none. The",
-        f"transistor codes are those of the mismatch record made at commit {transistor_commit}, whose samples also",
-        "carry device mismatch in the switches and drivers, which the model does not. The two draw different",
-        "seeds, so only their spreads compare, and a spread from ten samples is uncertain by about a quarter.",
+        f"{sigma_offset * 1e3:.2f} mV. The model has no noise here, because the transistor transient has none.",
+        f"The transistor codes are those of the mismatch record made at commit {transistor_commit}, on the same",
+        "seeds. A seed sets ngspice's mismatch draw there and numpy's generator here, so the two draws are",
+        "unrelated and only the spreads compare. The transistor samples also carry device mismatch in the",
+        "switches and drivers, which the model does not.",
         "",
-        "| vin (V) | Model nominal | Transistor nominal | Model sigma (LSB) | Capacitors alone (LSB) | Transistor sigma (LSB) | Ratio | Model codes |",
-        "|---:|---:|---:|---:|---:|---:|---:|---|",
+        f"Each sigma is a sample standard deviation in LSB with its {percent} confidence interval from the",
+        "chi-square distribution, as given in the table below.",
+        "",
+        f"| vin (V) | Model nominal | Transistor nominal | Model sigma, {percent} interval | "
+        f"Transistor sigma, {percent} interval | Intervals overlap | Capacitors alone (LSB) | Model codes |",
+        "|---:|---:|---:|---|---|---|---:|---|",
     ]
     misses = []
     for vin, nominal, codes, capacitors in rows:
         t_nominal, t_codes = transistors[vin]
-        model_sigma = statistics.stdev(codes)
-        transistor_sigma = statistics.stdev(t_codes)
-        ratio = model_sigma / transistor_sigma if transistor_sigma else float("inf")
+        model = sigma_interval(codes)
+        transistor = sigma_interval(t_codes)
+        together = overlap(model, transistor)
         if abs(nominal - t_nominal) > 1:
-            misses.append(f"vin = {vin} V: nominal codes {nominal} and {t_nominal} differ by more than 1 LSB")
-        if not 0.5 <= ratio <= 2:
-            misses.append(f"vin = {vin} V: the model's spread is {ratio:.2f} times the transistors'")
-        lines.append(f"| {vin} | {nominal} | {t_nominal} | {model_sigma:.2f} | {statistics.stdev(capacitors):.2f} | "
-                     f"{transistor_sigma:.2f} | {ratio:.2f} | {' '.join(map(str, codes))} |")
+            misses.append(f"vin = {vin} V: the nominal codes {nominal} and {t_nominal} differ by more than 1 LSB.")
+        if not together:
+            side = "above" if model[1] > transistor[2] else "below"
+            misses.append(f"vin = {vin} V: the model's interval {model[1]:.2f} to {model[2]:.2f} LSB lies wholly "
+                          f"{side} the transistors' {transistor[1]:.2f} to {transistor[2]:.2f} LSB.")
+        lines.append(f"| {vin} | {nominal} | {t_nominal} | {model[0]:.2f} ({model[1]:.2f} to {model[2]:.2f}) | "
+                     f"{transistor[0]:.2f} ({transistor[1]:.2f} to {transistor[2]:.2f}) | {'yes' if together else 'no'} | "
+                     f"{statistics.stdev(capacitors):.2f} | {' '.join(map(str, codes))} |")
     lines += ["", "The column of capacitors alone is the model with the same seeds and no offset draw. A level misses",
-              "where the nominal codes differ by more than 1 LSB or the spreads by more than a factor of 2."]
-    lines += [""] + ([f"- {miss}" for miss in misses] if misses else ["No level misses."])
+              "where the nominal codes differ by more than 1 LSB or the two intervals do not overlap."]
+    lines += [""] + ([f"- {miss}" for miss in misses] if misses else ["No level misses: every pair of intervals overlaps."])
     args.out.write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
     return 0

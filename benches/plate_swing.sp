@@ -129,6 +129,9 @@ xinvq  cmp  0 0 vddd vddd q_load   sky130_fd_sc_hd__inv_1
 xinvqb cmpb 0 0 vddd vddd cmp_load sky130_fd_sc_hd__inv_1
 cload  q_load 0 2f
 
+* gear, because the trapezoidal method at 10 ns rings in the latch
+.options method=gear
+
 .control
 set num_threads=1
 save v(vdd) v(vref) v(vcm) v(ckc) v(xadc.topp) v(xadc.topn)

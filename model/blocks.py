@@ -10,7 +10,7 @@ import numpy as np
 
 from .netlist import GROUPS
 from .sar import bits_of, words_n
-from .spice import SimulationError, figures, measures, run
+from .spice import INTEGRATION, SimulationError, figures, measures, run
 
 ROOT = Path(__file__).resolve().parent.parent
 ANALOG = ROOT / "spice" / "sar_analog.spice"
@@ -19,6 +19,12 @@ NOISE_DECK = ROOT / "benches" / "comp_noise.sp"
 PERIOD = 833.333e-9
 SETTLE_TIME = PERIOD / 2 - 2e-9      # D moves 1 ns after the edge, CKC rises half a period later
 MIM_SIGMA_UM = 0.0047                # kit MIM mismatch, relative, um over root area
+
+# The threshold sweep samples at its operating point and holds its words, so
+# SMPT falls after a quarter period and the comparator decides twice a period.
+# A 20 ps reference at both timings put the threshold within one sweep step.
+SWEEP_SAMPLE = PERIOD / 4
+SWEEP_CYCLE = PERIOD / 2
 
 
 def opening(title, header, netlist):
@@ -86,8 +92,8 @@ def comparator_noise(folder, header, netlist):
 # Driver settling
 # ------------------------------------------------------------------------------
 
-def settling(folder, header, netlist):
-    """Residue of a driver step after SETTLE_TIME, the worse of its two edges.
+def settling_deck(header, netlist):
+    """One driver stepping up and down into 64 units.
 
     One driver carries 64 units on every group that has them (B9 to B7), so
     it is loaded with B7 and a grounded top plate.
@@ -105,6 +111,7 @@ def settling(folder, header, netlist):
         "xdut vdd 0 vref d z out drv",
         "xload 0 0 0 out 0 0 0 0 0 0 0 cdac",
         "",
+        INTEGRATION,
         ".tran 0.2n 1800n",
         f".meas tran v_low    find v(out) at={up - 10e-9}",
         f".meas tran v_up     find v(out) at={up + SETTLE_TIME}",
@@ -114,7 +121,12 @@ def settling(folder, header, netlist):
         ".end",
         "",
     ]
-    values = figures(folder, "settling", "\n".join(lines), ["v_low", "v_up", "v_high", "v_down", "v_ground"])
+    return "\n".join(lines)
+
+
+def settling(folder, header, netlist):
+    """Residue of a driver step after SETTLE_TIME, the worse of its two edges."""
+    values = figures(folder, "settling", settling_deck(header, netlist), ["v_low", "v_up", "v_high", "v_down", "v_ground"])
     step_up = values["v_high"] - values["v_low"]
     step_down = values["v_high"] - values["v_ground"]
     if step_up < 1.0 or step_down < 1.0:
@@ -155,7 +167,7 @@ def dac_offset(folder, header, netlist, code, farads, windows=(3e-3, 12e-3)):
     """Threshold of the first sweep that moves the decision, the next one wider.
 
     The wider sweep serves a comparator whose own offset is large, as in a
-    mismatch sample.
+    mismatch sample. A sweep whose decisions are not monotonic fails at once.
     """
     for window in windows:
         pins, decided = offset_sweep(folder, header, netlist, code, farads, window)
@@ -164,26 +176,35 @@ def dac_offset(folder, header, netlist, code, farads, windows=(3e-3, 12e-3)):
     return threshold(pins, decided)
 
 
-def offset_sweep(folder, header, netlist, code, farads, window, decisions=12):
-    """Comparator decisions, V(INP) - V(INN), with the converter's DAC at its pins.
+def sweep_edges(decisions):
+    """CKC rising edges of the threshold sweep."""
+    first = SWEEP_SAMPLE + PERIOD
+    return [first + index * SWEEP_CYCLE for index in range(decisions)]
 
-    The arrays sample the threshold input of the tenth decision of `code`,
-    computed from the simulated groups, and hold that decision's words. The
-    comparator then decides once a cycle while the two arrays' references move
-    apart. The P array's VREF rises and the N array's falls, which sweeps the
-    pins over about +-window. The flip point is the threshold, kickback into
-    the floating top plates included. Returns the pin voltages before each
-    decision and the decisions.
+
+def offset_deck(header, netlist, code, farads, window, decisions=12):
+    """Deck of the threshold sweep at the tenth decision of `code`.
+
+    The arrays sample the threshold input of that decision, computed from the
+    simulated groups, and hold its words. The comparator then decides once a
+    sweep cycle while the two arrays' references move apart. The P array's VREF
+    rises and the N array's falls, which sweeps the pins over about +-window.
+    The flip point is the threshold, kickback into the floating top plates
+    included.
     """
     word_p, word_n = state_words(code)
     ratio = level_ratio(farads, word_p, word_n)
+    edges = sweep_edges(decisions)
+    start = edges[0] - SWEEP_CYCLE / 2
+    stop = start + (decisions + 0.5) * SWEEP_CYCLE
     lines = opening(f"model offset: comparator on the DAC, words {word_p:010b} {word_n:010b}", header, netlist)
     lines += [split_analog(), ""]
-    start, stop = 2 * PERIOD, (decisions + 2.5) * PERIOD
     lines += [
-        f".param tc={PERIOD} ed=0.5n dl=1n",
+        f".param tc={PERIOD} tcyc={SWEEP_CYCLE} tsmpt={SWEEP_SAMPLE} ed=0.5n dl=1n",
         f".param vth={{vref*{ratio:.9f}}}",
         f".param sweep={{4*{window}}}",
+        "",
+        "* supplies and references, the P and N references sweeping apart",
         "vvdd vdd 0 {vdd}",
         "vvddd vddd 0 {vdd}",
         "vvref vrefps 0 pwl(0 {vref+sweep/4} " + f"{start} {{vref+sweep/4}} {stop} {{vref-sweep/4}})",
@@ -197,18 +218,22 @@ def offset_sweep(folder, header, netlist, code, farads, window, decisions=12):
         "rinp vinps vinp 1k",
         "rinn vinns vinn 1k",
         "",
-        "vsmp smp_l 0 pwl(0 {vdd} {2*tc+dl} {vdd} {2*tc+dl+ed} 0)",
-        "vsmpt smpt_l 0 pwl(0 {vdd} {1.5*tc+dl} {vdd} {1.5*tc+dl+ed} 0)",
-        "vckc ckc_l 0 pulse(0 {vdd} {2.5*tc} {ed} {ed} {tc/2-ed} {tc})",
+        "* controls through the kit buffers",
+        "vsmp smp_l 0 pwl(0 {vdd} {tsmpt+tc/2+dl} {vdd} {tsmpt+tc/2+dl+ed} 0)",
+        "vsmpt smpt_l 0 pwl(0 {vdd} {tsmpt+dl} {vdd} {tsmpt+dl+ed} 0)",
+        f"vckc ckc_l 0 pulse(0 {{vdd}} {edges[0]} {{ed}} {{ed}} {{tcyc/2-ed}} {{tcyc}})",
         "xbsmp smp_l 0 0 vddd vddd smp sky130_fd_sc_hd__buf_2",
         "xbsmpt smpt_l 0 0 vddd vddd smpt sky130_fd_sc_hd__buf_2",
         "xbckc ckc_l 0 0 vddd vddd ckc sky130_fd_sc_hd__buf_2",
+        "",
+        "* words of the tenth decision",
     ]
-    words = [("dp", word_p), ("dn", word_n)]
-    for name, word in words:
+    for name, word in (("dp", word_p), ("dn", word_n)):
         for bit in range(9, -1, -1):
             lines.append(f"v{name}{bit} {name}{bit} 0 {{{'vdd' if (word >> bit) & 1 else 0}}}")
     lines += [
+        "",
+        "* analog core, the comparator loaded as in the converter",
         "xadc vdd 0 vrefp vrefn vcm vinp vinn smp smpt ckc",
         "+ " + " ".join(f"dp{bit}" for bit in range(9, -1, -1)),
         "+ " + " ".join(f"dn{bit}" for bit in range(9, -1, -1)) + " cmp cmpb sar_analog_split",
@@ -216,16 +241,23 @@ def offset_sweep(folder, header, netlist, code, farads, window, decisions=12):
         "xinvqb cmpb 0 0 vddd vddd cmp_load sky130_fd_sc_hd__inv_1",
         "cload q_load 0 2f",
         "",
-        f".tran 10n {stop + 0.1 * PERIOD}",
+        "* decisions",
+        INTEGRATION,
+        f".tran 10n {edges[-1] + SWEEP_CYCLE / 2}",
+        ".save v(xadc.topn) v(xadc.topp) v(cmp) v(vdd)",
     ]
-    for index in range(decisions):
-        edge = (index + 2.5) * PERIOD
+    for index, edge in enumerate(edges):
         lines.append(f".meas tran vn_{index} find v(xadc.topn) at={edge - 2e-9}")
         lines.append(f".meas tran vp_{index} find v(xadc.topp) at={edge - 2e-9}")
-        lines.append(f".meas tran q_{index} find v(cmp) at={edge + 0.45 * PERIOD}")
+        lines.append(f".meas tran q_{index} find v(cmp) at={edge + 0.45 * SWEEP_CYCLE}")
     lines += [".meas tran v_supply find v(vdd) at=1n", ".end", ""]
+    return "\n".join(lines)
 
-    values = measures(run(folder, f"offset_{code}_{window * 1e3:g}mv", "\n".join(lines)))
+
+def offset_sweep(folder, header, netlist, code, farads, window, decisions=12):
+    """Comparator decisions and V(INP) - V(INN) before each, with the DAC at its pins."""
+    deck = offset_deck(header, netlist, code, farads, window, decisions)
+    values = measures(run(folder, f"offset_{code}_{window * 1e3:g}mv", deck))
     supply = values["v_supply"]
     pins, decided = [], []
     for index in range(decisions):
@@ -238,13 +270,23 @@ def offset_sweep(folder, header, netlist, code, farads, window, decisions=12):
 
 
 def threshold(pins, decided):
-    """Midpoint of the lowest pin voltage decided high and the highest decided low."""
+    """Midpoint of the lowest pin voltage decided high and the highest decided low.
+
+    Sorted by pin voltage, the decisions must be all low and then all high. A
+    mixed band means the run decided by something other than the input, such
+    as a ringing latch, so it fails rather than giving a midpoint.
+    """
     pins = np.asarray(pins, dtype=float)
     decided = np.asarray(decided, dtype=bool)
+    if pins.ndim != 1 or pins.size != decided.size or pins.size < 2 or not np.all(np.isfinite(pins)):
+        raise SimulationError(f"a threshold needs matching pin voltages and decisions, got {pins.size} and {decided.size}")
     if decided.all() or not decided.any():
         raise SimulationError(f"the sweep {pins.min() * 1e3:.2f} to {pins.max() * 1e3:.2f} mV never moved the decision")
-    order = np.argsort(pins)
+    order = np.argsort(pins, kind="stable")
     pins, decided = pins[order], decided[order]
     lowest_high = pins[decided].min()
     highest_low = pins[~decided].max()
+    if highest_low >= lowest_high:
+        listed = ", ".join(f"{pin * 1e3:+.2f} mV {'high' if high else 'low'}" for pin, high in zip(pins, decided))
+        raise SimulationError(f"the decisions are not monotonic in the sweep: {listed}")
     return (lowest_high + highest_low) / 2

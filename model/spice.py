@@ -12,6 +12,11 @@ class SimulationError(Exception):
     pass
 
 
+# Every deck that decides a residue integrates with gear. The trapezoidal
+# method at a 10 ns step lets the latch ring and decides close calls wrongly.
+INTEGRATION = ".options method=gear"
+
+
 MEASURE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)(\s|$)")
 FAILED = re.compile(r"^\s*(?:error: measure\s+(\S+)|\.?meas\w*\s+\w+\s+(\S+).*failed)", re.I)
 BROKEN = re.compile(r"(?m)^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small")

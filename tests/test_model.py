@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -239,20 +240,91 @@ def test_counts_against_simulated_values():
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_threshold_is_the_midpoint_of_the_flip(order):
+    # pins given rising and falling, as the sweep may run either way
     pins = np.array([-2.0, -1.0, 0.0, 1.0, 2.0])[::order] * 1e-3
     decided = pins > 0.4e-3
     assert blocks.threshold(pins, decided) == pytest.approx(0.5e-3)
+    decided = pins > -1.6e-3
+    assert blocks.threshold(pins, decided) == pytest.approx(-1.5e-3)
 
 
-def test_threshold_of_an_untidy_flip_spans_the_whole_band():
+@pytest.mark.parametrize("order", [1, -1])
+def test_threshold_of_a_mixed_band_fails(order):
+    # the sign-off's trapezoidal run at code 25 decided like this
+    pins = np.array([-2.52, -2.08, -1.63, -1.31, -0.89, -0.44, 0.01, 0.48, 1.07, 1.51, 1.96, 2.26])[::order] * 1e-3
+    decided = np.array([0, 0, 1, 1, 1, 1, 0, 0, 0, 0, 1, 1], dtype=bool)[::order]
+    with pytest.raises(SimulationError, match="not monotonic"):
+        blocks.threshold(pins, decided)
+
+
+def test_threshold_of_a_single_stray_decision_fails():
     pins = np.array([-2.0, -1.5, -1.0, -0.5, 0.0, 0.5, 1.0]) * 1e-3
-    decided = np.array([0, 1, 0, 1, 0, 1, 1], dtype=bool)
-    assert blocks.threshold(pins, decided) == pytest.approx(-0.75e-3)
+    decided = np.array([0, 0, 1, 0, 1, 1, 1], dtype=bool)
+    with pytest.raises(SimulationError, match="not monotonic"):
+        blocks.threshold(pins, decided)
 
 
-def test_threshold_without_a_flip_fails():
+def test_threshold_of_a_reversed_flip_fails():
+    # high below the flip and low above it is a swapped sign, never a threshold
+    pins = np.array([-2.0, -1.0, 0.0, 1.0, 2.0]) * 1e-3
+    with pytest.raises(SimulationError, match="not monotonic"):
+        blocks.threshold(pins, pins < 0.4e-3)
+
+
+@pytest.mark.parametrize("high", [True, False])
+def test_threshold_without_a_flip_fails(high):
+    with pytest.raises(SimulationError, match="never moved"):
+        blocks.threshold([1e-3, 2e-3, 3e-3], [high] * 3)
+
+
+@pytest.mark.parametrize("pins, decided", [([1e-3, 2e-3], [False]), ([], []), ([float("nan"), 1e-3], [False, True])])
+def test_threshold_of_garbled_sweeps_fails(pins, decided):
     with pytest.raises(SimulationError):
-        blocks.threshold([1e-3, 2e-3], [True, True])
+        blocks.threshold(pins, decided)
+
+
+def test_dac_offset_widens_only_a_sweep_that_never_moves(monkeypatch):
+    calls = []
+
+    def sweep(folder, header, netlist, code, farads, window):
+        calls.append(window)
+        pins = np.linspace(-window, window, 12)
+        return pins, list(pins > 5e-3)
+    monkeypatch.setattr(blocks, "offset_sweep", sweep)
+    assert blocks.dac_offset("f", "h", "n", 512, UNITS) == pytest.approx(5e-3, abs=1.2e-3)
+    assert calls == [3e-3, 12e-3]
+
+
+def test_dac_offset_fails_a_mixed_first_sweep(monkeypatch):
+    calls = []
+
+    def sweep(folder, header, netlist, code, farads, window):
+        calls.append(window)
+        return [-2e-3, -1e-3, 0.0, 1e-3, 2e-3], [False, True, False, True, True]
+    monkeypatch.setattr(blocks, "offset_sweep", sweep)
+    with pytest.raises(SimulationError, match="not monotonic"):
+        blocks.dac_offset("f", "h", "n", 512, UNITS)
+    assert calls == [3e-3]
+
+
+def test_threshold_decks_integrate_with_gear():
+    offset = blocks.offset_deck("h.spice", "n.spice", 25, UNITS * 10e-15, 3e-3)
+    settling = blocks.settling_deck("h.spice", "n.spice")
+    for deck in (offset, settling):
+        assert ".options method=gear" in deck
+        assert deck.index(".options method=gear") < deck.index(".tran")
+
+
+def test_threshold_deck_measures_each_decision_inside_its_cycle():
+    deck = blocks.offset_deck("h.spice", "n.spice", 25, UNITS * 10e-15, 3e-3, decisions=12)
+    edges = blocks.sweep_edges(12)
+    stop = float(next(line for line in deck.splitlines() if line.startswith(".tran")).split()[2])
+    for index, edge in enumerate(edges):
+        pin = float(re.search(rf"vn_{index} find v\(xadc.topn\) at=(\S+)", deck)[1])
+        decision = float(re.search(rf"q_{index} find v\(cmp\) at=(\S+)", deck)[1])
+        assert edge - 5e-9 < pin < edge < decision < edge + blocks.SWEEP_CYCLE / 2 <= stop
+    # only what the measures read is saved
+    assert ".save v(xadc.topn) v(xadc.topp) v(cmp) v(vdd)" in deck
 
 
 def test_state_words_of_the_tenth_decision():

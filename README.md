@@ -84,7 +84,7 @@ below.
 
 The benches behind the rows are plain ngspice decks for the comparator and the plates, and command
 benches for the rest. convert runs the whole circuit with sar_ctrl in d_cosim and prints the code,
-its error, the power and the error model's DC-mode code from the same run. model_sndr simulates this
+its error, the power with the drivers' VDD share and the error model's DC-mode code from the same run. model_sndr simulates this
 corner's blocks and converts a coherent -1 dBFS sine in the error model (`model/`). logic_tb runs the
 cocotb testbench in Icarus, and logic_flow runs sar_ctrl through the stock OpenROAD flow
 (`flow/logic_flow.py`, run folder under build/).
@@ -110,8 +110,9 @@ recording scripts. The make targets below run longer sweeps and record them in d
 | `make ron` | Input switch on-resistance over 0 to 1.5 V at ss_cold, docs/switch-ron.md |
 | `make crossings` | The crossings run as a table, docs/crossings.md |
 | `make kickback` | Top-plate kickback at every corner and crossing from the last sign-off runs, docs/kickback.md |
-| `make mismatch` | The six levels at tt over ten fixed mismatch seeds, docs/mismatch-codes.md |
-| `make model-spread` | The model's code spread at the six levels against that record, docs/model-spread.md |
+| `make mismatch` | The six levels at tt over mismatch seeds 1 to 20, docs/mismatch-codes.md |
+| `make model-spread` | The model's code spread on the same seeds against that record, as sigmas with 90 % intervals, docs/model-spread.md |
+| `make reference` | The six levels at tt with 20 ps steps over every evaluation against the sign-off's settings, docs/decision-reference.md |
 | `make noise-devices` | The input-pair currents at the noise bench's held state, schematic only |
 | `make plots` | The datasheet's plots from the last sign-off run, docs/plots/ |
 | `make layout-plot` | The layout picture, docs/comparator-layout.png |
