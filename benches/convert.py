@@ -30,8 +30,8 @@ STOP = JUDGE + 0.1
 # decision reference, outside the sign-off
 REFERENCE = "CONVERT_REFERENCE"        # set to 1 for trapezoidal fine windows
 FINE_STEP = 20e-12
-FINE_BEFORE = 2e-9                     # window start before each nominal CKC edge
-FINE_AFTER = 8e-9                      # window end after it
+FINE_BEFORE = 1e-9                     # window start before each nominal CKC edge
+FINE_AFTER = 10e-9                     # window end after it; CKC rises 2.4 ns late at tt
 FINE_HELD = 6e-9                       # fine steps needed after CKC crosses mid-rail
 EVALUATIONS = range(2, CYCLES)         # cycles whose CKC rises, k = 2 to 11
 STEPS_FILE = "reference_steps"
@@ -252,7 +252,7 @@ def deck(header, netlist, vin, reference=False):
     # A batch run with a control block would run a .tran line and every .meas
     # line once more, so the reference runs and measures in its control block.
     if reference:
-        lines += [".control", transient, *figures, f"wrdata {STEPS_FILE} v(ckc)", ".endc"]
+        lines += [".control", transient, *figures, f"wrdata {STEPS_FILE} v(ckc)", "rusage time", ".endc"]
     else:
         lines += ["." + transient, *("." + line for line in figures)]
     lines.append(".end")

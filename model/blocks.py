@@ -26,6 +26,17 @@ MIM_SIGMA_UM = 0.0047                # kit MIM mismatch, relative, um over root 
 SWEEP_SAMPLE = PERIOD / 4
 SWEEP_CYCLE = PERIOD / 2
 
+# Threshold sweeps, window (V) and decisions. Every nominal threshold at the
+# corners has been within 1 mV, which the first covers at 0.47 mV a step. The
+# wider ones serve a comparator whose own offset is large, as in a mismatch
+# sample.
+SWEEPS = ((2e-3, 8), (6e-3, 12), (12e-3, 12))
+
+# With gear alone the sweep decided high 0.1 to 1 mV below where a 20 ps
+# trapezoidal reference flipped, so the sweep's truncation error is held
+# tighter. This costs about a fifth more time points.
+SWEEP_TOLERANCE = ".options trtol=3"
+
 
 def opening(title, header, netlist):
     return [title, f'.include "{Path(header).resolve()}"', f'.include "{Path(netlist).resolve()}"', ""]
@@ -163,14 +174,13 @@ def level_ratio(farads, word_p, word_n):
     return float(np.asarray(farads) @ difference / np.sum(farads))
 
 
-def dac_offset(folder, header, netlist, code, farads, windows=(3e-3, 12e-3)):
-    """Threshold of the first sweep that moves the decision, the next one wider.
+def dac_offset(folder, header, netlist, code, farads, sweeps=SWEEPS):
+    """Threshold of the first sweep that moves the decision, the next ones wider.
 
-    The wider sweep serves a comparator whose own offset is large, as in a
-    mismatch sample. A sweep whose decisions are not monotonic fails at once.
+    A sweep whose decisions are not monotonic fails at once.
     """
-    for window in windows:
-        pins, decided = offset_sweep(folder, header, netlist, code, farads, window)
+    for window, decisions in sweeps:
+        pins, decided = offset_sweep(folder, header, netlist, code, farads, window, decisions)
         if any(decided) and not all(decided):
             return threshold(pins, decided)
     return threshold(pins, decided)
@@ -243,6 +253,7 @@ def offset_deck(header, netlist, code, farads, window, decisions=12):
         "",
         "* decisions",
         INTEGRATION,
+        SWEEP_TOLERANCE,
         f".tran 10n {edges[-1] + SWEEP_CYCLE / 2}",
         ".save v(xadc.topn) v(xadc.topp) v(cmp) v(vdd)",
     ]

@@ -165,6 +165,7 @@ def test_reference_deck_is_trapezoidal_with_fine_windows():
     control = text.split(".control", 1)[1]
     assert control.splitlines()[1].startswith("tran 10n ")
     assert "meas tran v_data0 find" in control and "wrdata reference_steps v(ckc)" in control
+    assert "rusage time" in control
 
 
 def test_fine_windows_follow_each_ckc_edge():
@@ -172,10 +173,10 @@ def test_fine_windows_follow_each_ckc_edge():
     assert len(windows) == 20
     period = convert.T_CLK
     # CKC rises at (k + 0.5) T of each conversion, cycle 0 at 1 T and at 13 T
-    assert windows[0][0] == pytest.approx(3.5 * period - 2e-9)
-    assert windows[9][1] == pytest.approx(12.5 * period + 8e-9)
-    assert windows[10][0] == pytest.approx(15.5 * period - 2e-9)
-    assert windows[19][1] == pytest.approx(24.5 * period + 8e-9)
+    assert windows[0][0] == pytest.approx(3.5 * period - 1e-9)
+    assert windows[9][1] == pytest.approx(12.5 * period + 10e-9)
+    assert windows[10][0] == pytest.approx(15.5 * period - 1e-9)
+    assert windows[19][1] == pytest.approx(24.5 * period + 10e-9)
 
 
 def test_fine_source_has_a_corner_every_20_ps():
@@ -186,39 +187,39 @@ def test_fine_source_has_a_corner_every_20_ps():
     assert times[1:] == pytest.approx([1e-6 + index * 20e-12 for index in range(6)])
 
 
-def stepped(windows, step, ckc_delay=1.5e-9, vdd=1.8):
+def stepped(windows, step, ckc_delay=2.4e-9, vdd=1.8):
     """Time points 10 ns apart outside the windows and `step` inside, CKC rising in each."""
     times, time = [], 0.0
     for start, end in windows:
         times += [time + index * 10e-9 for index in range(round((start - time) / 10e-9)) if time + index * 10e-9 < start - 1e-12]
         times += [start + index * step for index in range(round((end - start) / step) + 1)]
         time = end + 10e-9
-    rises = [start + 2e-9 + ckc_delay for start, _ in windows]
+    rises = [start + 1e-9 + ckc_delay for start, _ in windows]
     ckc = [vdd if any(rise <= point < rise + 400e-9 for rise in rises) else 0.0 for point in times]
     return times, ckc
 
 
 def test_step_check_passes_fine_windows():
-    windows = [(100e-9, 110e-9), (900e-9, 910e-9)]
+    windows = [(100e-9, 111e-9), (900e-9, 911e-9)]
     largest, count = convert.step_check(*stepped(windows, 20e-12), 1.8, windows)
     assert largest == pytest.approx(20e-12, rel=1e-3)
-    assert count == 2 * 501
+    assert count == 2 * 551
 
 
 def test_step_check_fails_a_coarse_window():
-    windows = [(100e-9, 110e-9), (900e-9, 910e-9)]
+    windows = [(100e-9, 111e-9), (900e-9, 911e-9)]
     with pytest.raises(convert.BenchError, match="40.00 ps"):
         convert.step_check(*stepped(windows, 40e-12), 1.8, windows)
 
 
 def test_step_check_fails_a_late_ckc_edge():
-    windows = [(100e-9, 110e-9), (900e-9, 910e-9)]
+    windows = [(100e-9, 111e-9), (900e-9, 911e-9)]
     with pytest.raises(convert.BenchError, match="outside its window"):
-        convert.step_check(*stepped(windows, 20e-12, ckc_delay=4e-9), 1.8, windows)
+        convert.step_check(*stepped(windows, 20e-12, ckc_delay=4.5e-9), 1.8, windows)
 
 
 def test_step_check_fails_a_missing_edge():
-    windows = [(100e-9, 110e-9), (900e-9, 910e-9)]
+    windows = [(100e-9, 111e-9), (900e-9, 911e-9)]
     times, ckc = stepped(windows, 20e-12)
     with pytest.raises(convert.BenchError, match="CKC rose 1 times"):
         convert.step_check(times, [0.0 if time > 500e-9 else level for time, level in zip(times, ckc)], 1.8, windows)

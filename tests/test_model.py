@@ -286,25 +286,35 @@ def test_threshold_of_garbled_sweeps_fails(pins, decided):
 def test_dac_offset_widens_only_a_sweep_that_never_moves(monkeypatch):
     calls = []
 
-    def sweep(folder, header, netlist, code, farads, window):
-        calls.append(window)
-        pins = np.linspace(-window, window, 12)
+    def sweep(folder, header, netlist, code, farads, window, decisions):
+        calls.append((window, decisions))
+        pins = np.linspace(-window, window, decisions)
         return pins, list(pins > 5e-3)
     monkeypatch.setattr(blocks, "offset_sweep", sweep)
-    assert blocks.dac_offset("f", "h", "n", 512, UNITS) == pytest.approx(5e-3, abs=1.2e-3)
-    assert calls == [3e-3, 12e-3]
+    assert blocks.dac_offset("f", "h", "n", 512, UNITS) == pytest.approx(5e-3, abs=0.6e-3)
+    assert calls == [(2e-3, 8), (6e-3, 12)]
+    calls.clear()
+    assert blocks.dac_offset("f", "h", "n", 512, UNITS) == pytest.approx(5e-3, abs=0.6e-3)
+    with pytest.raises(SimulationError, match="never moved"):
+        blocks.dac_offset("f", "h", "n", 512, UNITS, sweeps=((2e-3, 8), (4e-3, 8)))
 
 
 def test_dac_offset_fails_a_mixed_first_sweep(monkeypatch):
     calls = []
 
-    def sweep(folder, header, netlist, code, farads, window):
+    def sweep(folder, header, netlist, code, farads, window, decisions):
         calls.append(window)
         return [-2e-3, -1e-3, 0.0, 1e-3, 2e-3], [False, True, False, True, True]
     monkeypatch.setattr(blocks, "offset_sweep", sweep)
     with pytest.raises(SimulationError, match="not monotonic"):
         blocks.dac_offset("f", "h", "n", 512, UNITS)
-    assert calls == [3e-3]
+    assert calls == [2e-3]
+
+
+def test_first_sweep_steps_no_coarser_than_half_a_millivolt():
+    window, decisions = blocks.SWEEPS[0]
+    assert 2 * window / (decisions + 0.5) < 0.5e-3
+    assert [window for window, _ in blocks.SWEEPS] == sorted(window for window, _ in blocks.SWEEPS)
 
 
 def test_threshold_decks_integrate_with_gear():
@@ -313,6 +323,8 @@ def test_threshold_decks_integrate_with_gear():
     for deck in (offset, settling):
         assert ".options method=gear" in deck
         assert deck.index(".options method=gear") < deck.index(".tran")
+    # the sweep's tighter truncation error, which the 20 ps reference asked for
+    assert ".options trtol=3" in offset
 
 
 def test_threshold_deck_measures_each_decision_inside_its_cycle():
