@@ -222,14 +222,14 @@ T {turns the n output
 off at once} 860 560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=MPZ
 L=0.35
-W=6
+W=16
 nf=1
 mult=1
-ad=1.74
-pd=12.58
-as=1.74
-ps=12.58
-nrd=0.0483 nrs=0.0483
+ad=4.64
+pd=32.58
+as=4.64
+ps=32.58
+nrd=0.0181 nrs=0.0181
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
@@ -238,18 +238,20 @@ C {devices/lab_pin.sym} 1180 0 0 0 {name=lMPZ_g lab=Z}
 C {devices/lab_pin.sym} 1220 30 0 1 {name=lMPZ_d lab=X}
 C {devices/lab_pin.sym} 1220 -30 0 1 {name=lMPZ_s lab=VREF}
 C {devices/lab_pin.sym} 1220 0 0 1 {name=lMPZ_b lab=VREF}
-T {three-state switch, its gate
-at VDD holds it off above VREF} 1260 -40 0 0 0.2 0.2 {}
+T {16 / 0.35: wide, because SMP's
+logic buffer drives its gate,
+and at VDD it holds it off
+above VREF} 1260 -40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 200 0 0 {name=MPO
 L=0.35
-W=6
+W=10
 nf=1
 mult=1
-ad=1.74
-pd=12.58
-as=1.74
-ps=12.58
-nrd=0.0483 nrs=0.0483
+ad=2.9
+pd=20.58
+as=2.9
+ps=20.58
+nrd=0.029 nrs=0.029
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
@@ -258,10 +260,12 @@ C {devices/lab_pin.sym} 1180 200 0 0 {name=lMPO_g lab=PG}
 C {devices/lab_pin.sym} 1220 230 0 1 {name=lMPO_d lab=OUT}
 C {devices/lab_pin.sym} 1220 170 0 1 {name=lMPO_s lab=X}
 C {devices/lab_pin.sym} 1220 200 0 1 {name=lMPO_b lab=VREF}
-T {6 / 0.35 in series with MPZ:
-about the on-resistance of
-the n side, so the comparator's
-kickback stays common mode} 1260 160 0 0 0.2 0.2 {}
+T {10 / 0.35 in series with MPZ:
+1.9 kOhm against the n side's
+1.7 kOhm at tt, so the
+comparator's kickback stays
+common mode (6 / 0.35 and 3.6 kOhm
+gave code 24 for 25.1)} 1260 160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 400 0 0 {name=MNO
 L=0.35
 W=2
