@@ -101,7 +101,7 @@ model-spread: build
 	$(PYTHON) benches/model_spread.py --samples 20 --out docs/model-spread.md
 
 # six DC levels at tt with 20 ps steps over every evaluation against the
-# sign-off's settings, recorded in docs; about ten CPU-minutes a level
+# sign-off's settings, recorded in docs; about 12 CPU-minutes a level
 reference: build
 	$(PYTHON) benches/decision_reference.py --out docs/decision-reference.md
 

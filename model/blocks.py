@@ -33,9 +33,10 @@ SWEEP_CYCLE = PERIOD / 2
 SWEEPS = ((2e-3, 8), (6e-3, 12), (12e-3, 12))
 
 # With gear alone the sweep decided high 0.1 to 1 mV below where a 20 ps
-# trapezoidal reference flipped, so the sweep's truncation error is held
-# tighter. This costs about a fifth more time points.
-SWEEP_TOLERANCE = ".options trtol=3"
+# trapezoidal reference flipped, and with trtol=3 it still strayed once at
+# mid-scale. trtol=1 agreed with the reference at three codes, for about two
+# thirds more time points.
+SWEEP_TOLERANCE = ".options trtol=1"
 
 
 def opening(title, header, netlist):

@@ -324,7 +324,7 @@ def test_threshold_decks_integrate_with_gear():
         assert ".options method=gear" in deck
         assert deck.index(".options method=gear") < deck.index(".tran")
     # the sweep's tighter truncation error, which the 20 ps reference asked for
-    assert ".options trtol=3" in offset
+    assert ".options trtol=1" in offset
 
 
 def test_threshold_deck_measures_each_decision_inside_its_cycle():
