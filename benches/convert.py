@@ -38,6 +38,13 @@ STEPS_FILE = "reference_steps"
 
 DRIVER_SUPPLY = "VDD_DRV"
 
+# The sign-off run steps at up to 20 ns with a relative tolerance of 2e-3,
+# which took a run at tt from 59 to 46 CPU-s with the same codes and power
+# within 1 %. The reference keeps ngspice's defaults at a 10 ns step.
+SIGNOFF_STEP = "20n"
+SIGNOFF_TOLERANCE = ".options reltol=2e-3"
+REFERENCE_STEP = "10n"
+
 
 BenchError = SimulationError
 
@@ -230,7 +237,7 @@ def deck(header, netlist, vin, reference=False):
         lines += ["* reference: trapezoidal, time points every 20 ps over each evaluation"]
         lines += fine_source(fine_windows())
     else:
-        lines.append(INTEGRATION)
+        lines += [INTEGRATION, SIGNOFF_TOLERANCE]
 
     judged = f"from={SECOND_START * T_CLK:.9e} to={(SECOND_START + CYCLES) * T_CLK:.9e}"
     figures = [
@@ -242,7 +249,7 @@ def deck(header, netlist, vin, reference=False):
     ]
     figures += [f"meas tran v_{name} find v({name}_l) at={JUDGE * T_CLK:.9e}" for name in data]
     figures += [f"meas tran v_{name}_first find v({name}_l) at={(SECOND_START + 0.5) * T_CLK:.9e}" for name in data]
-    transient = f"tran 10n {STOP * T_CLK:.9e}"
+    transient = f"tran {REFERENCE_STEP if reference else SIGNOFF_STEP} {STOP * T_CLK:.9e}"
     lines += [
         "",
         "* figures",

@@ -153,12 +153,13 @@ def test_deck_feeds_the_drivers_and_averages_them():
 def test_sign_off_deck_integrates_with_gear():
     text = convert.deck("header.spice", "cells.spice", 0.285)
     assert ".options method=gear" in text
+    assert ".options reltol=2e-3" in text and "\n.tran 20n " in text
     assert "vfine" not in text and ".control" not in text
 
 
 def test_reference_deck_is_trapezoidal_with_fine_windows():
     text = convert.deck("header.spice", "cells.spice", 0.285, reference=True)
-    assert "method=gear" not in text
+    assert "method=gear" not in text and "reltol" not in text
     assert "vfine fine 0 pwl(" in text
     # one run, measured in the control block, so nothing is printed twice
     assert "\n.tran" not in text and "\n.meas" not in text
