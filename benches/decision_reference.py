@@ -11,7 +11,7 @@ import sys
 from datetime import date
 from pathlib import Path
 
-from convert import FINE_AFTER, FINE_BEFORE, FINE_HELD, FINE_STEP
+from convert import FINE_AFTER, FINE_BEFORE, FINE_HELD, FINE_STEP, REFERENCE_STEP, SIGNOFF_STEP, SIGNOFF_TOLERANCE
 from mismatch import LEVELS, ideal_centre
 from records import commit
 
@@ -111,7 +111,8 @@ def main():
         f"at commit {commit()}. Each level was converted at tt by the whole-circuit convert bench twice. The",
         f"reference run integrates with the trapezoidal method and forces a time point every {FINE_STEP * 1e12:g} ps from",
         f"{FINE_BEFORE * 1e9:g} ns before to {FINE_AFTER * 1e9:g} ns after each of the 20 nominal CKC rising edges of its two",
-        "conversions, with the sign-off's 10 ns step elsewhere. The sign-off run is the plain convert bench. The",
+        f"conversions, with a {REFERENCE_STEP} step and ngspice's default tolerances elsewhere. The sign-off run is the plain",
+        f"convert bench, gear at a {SIGNOFF_STEP} step with {SIGNOFF_TOLERANCE.split()[-1]}. The",
         "reference checks its own written time points, and its code counts only when no step in any window",
         f"exceeds {FINE_STEP * 1e12:g} ps and CKC crosses mid-rail in every window with {FINE_HELD * 1e9:g} ns of fine steps after it.",
         "",

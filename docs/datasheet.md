@@ -39,10 +39,14 @@ it through a kit buffer (sky130_fd_sc_hd__buf_2) on the logic rail VDDD.
 ```
 
 Each array holds 512 cap_mim_m3_1 units of 10 fF. Its B9, B8 and B7 groups have four, two and one
-drivers, 64 units a driver, and the smaller groups one each. Each driver first moves its plate
-through a current-limited helper pair and turns its output pair on over 50 to 100 ns, so no plate is
-dragged past its rails by the others through the floating top plate. The top-plate switch topsw
-pairs a high-Vt pMOS with a wide low-Vt nMOS.
+drivers, 64 units a driver, and the smaller groups one each. When its bit changes, a driver opens
+its old output device at once, moves the plate through a current-limited helper of about 20 to 30 uA
+from the edge, and closes the new output device through a gate ramp that reaches threshold about
+27 ns later, so no plate is dragged past its rails by the others through the floating top plate.
+While SMP is high the output pair is held off by series switches and its gates follow D, so the
+first drive after sampling is on within a nanosecond. The top-plate switch topsw pairs a high-Vt
+pMOS with a wide low-Vt nMOS, and no device of the switches and drivers that is off in a held state
+is a short regular-Vt one.
 
 ## 3. Pins
 

@@ -130,6 +130,75 @@ and starts the plate at rest. With the pMOS at 0.18 um, 0.06 mV is left at ss_co
 plate 0.09 V above a 1.62 V supply at ff and 85 C, and the plate drooped 0.49 mV over a conversion
 held there (unit_topsw). At L = 0.18 the droop is 0.16 mV and the reset keeps a sixfold margin.
 
+**Drivers that cost more than the charge they move.** The driver above drew 2.57 uW from VDD at tt,
+most of it in its 150 fF ramp capacitors, and its 34 devices on 28 drivers made a convert run take
+155 to 187 CPU-s. With its leaking devices made high-Vt or 0.35 um long and the ramp capacitors
+replaced by a second 0.42 / 18 limiter, it still drew 2.09 uW and took 114 CPU-s (convert at tt,
+0.285 V, gear), and without either the ramps ran fast and B8 went 447 mV below ground (plate_swing at
+tt). The driver was designed again, and the attempts are listed below.
+
+**One slow gate for both output devices.** A three-state inverter whose output pair shares one gate,
+ramped by two limiters, took 0.1 pJ a transition, but the plates went 160 to 590 mV past their rails
+(plate_swing at tt on scratch copies, trapezoidal). On a falling ramp the pMOS turns on at 0.9 V and
+on a rising one the nMOS at about 0.55 V, so a rising and a falling group start at different times,
+and a group in the middle of its own transition is too weak to hold against the other. The driver
+now opens the old output device at once, starts a current-limited helper with the edge, and closes
+the new output device through its own gate ramp.
+
+**Small plates lifted by the input switches.** When SMP falls, the input switch's 8 / 1 pMOS releases
+its channel charge into the bottom plate. With the switch inverter's 1.5 / 0.15 pull-up, SB rose in
+about a nanosecond and the 10 and 20 fF plates went 135 mV above VREF before their drivers caught
+them (plate_swing at tt). The inverter's pull-up is 0.42 / 1 high-Vt, so SB rises over a few
+nanoseconds, and these plates stay within 100 mV.
+
+**Output devices that kick small plates.** With 1 and 1.5 um long output devices, the channel charge
+of the device that opens at once pulled the 20 fF plates 100 to 168 mV below ground (plate_swing at
+tt). The output devices are 0.35 um long.
+
+**Helpers that stall at 1.62 V.** A regular-Vt nMOS switch in the pull-up helper stops one threshold
+below its gate, and a regular-Vt pMOS switch in the pull-down helper one threshold above ground. At
+ss_cold the helpers left B9 at 1.0 V and B8 at 0.77 V, the output devices finished both, the pMOS
+first, and the top plate rose 277 mV above VDD (plate_swing at ss_cold). Both switches are low-Vt.
+
+**Full-range helpers.** Helpers switched by an inverted D reach the rails, but B9's four pull-down
+helpers outran B8's two pull-ups and dragged the held plates 95 to 337 mV beyond their rails at tt and
+ss_cold (plate_swing, helper pMOS of 0.84 to 3 um). The low-Vt followers were kept.
+
+**Pull-up weaker than the pull-down.** With 6 / 0.35 devices in the pull-up stack, its resistance was
+3.6 kOhm against 1.7 kOhm for the pull-down at tt, the comparator's kickback moved the two top plates
+unequally, and vin = -1.425 V converted to 24 for an ideal centre of 25.10 (convert at tt). The
+three-state switch MPZ is 16 / 0.35, because SMP's logic buffer drives its gate, and MPO is 10 / 0.35,
+so the pull-up is 1.9 kOhm. The code is 25 again, and the plates stay within 54 mV of their rails at
+the four corners tried (plate_swing at tt, ss_cold, ff_hot and ff_1v62_hot_high).
+
+**One limiter a ramp.** A single 0.42 / 18 limiter on PG let the top plate rise 122 mV above VDD at
+ss_cold, and on NG it let the plates go 108 mV past their rails at ff_hot (plate_swing). Each ramp has
+two in series.
+
+**Energy in the limiters' gates.** A transition draws 144 fC from VDD in the unit bench at tt, against
+3 to 46 fC with the limiters shorted. As a ramp node moves, the channel under each long limiter moves
+with it and the gate, tied to a rail, takes the difference. The drivers draw 1.53 uW from VDD at tt
+(convert, -1.425 V), against the architecture's 0.6 uW, and the item stands in the pending list.
+
+**Three-state droop through the pull-down helper.** With its plate at VREF and the driver
+three-state, the plate drooped 4.29 mV in 1 us at ff_1v62_hot_high (unit_drv, limit 0.293 mV). The
+helper's low-Vt pMOS switch has its gate only 0.12 V above its source at 1.62 V and charges the
+helper's return node from the plate, and the output gate's ramp, still settling, couples through
+MPO. The switch next to its limiter starved the helper (plates 380 to 800 mV past their rails), its
+body on VDD gave 6.3 mV, a return node of its own 1.8 mV, and an enable next to OUT 0.05 to 0.45 mV
+but plates up to 600 mV past their rails (unit_drv and plate_swing at the crossings). The row stands in
+the pending list.
+
+**Switch inverters that leaked while sampling.** The 0.84 / 0.15 regular-Vt pMOS of the tgate and
+topsw inverters, off while sampling, drew 36.9 nA a cell at ff_hot. A high-Vt pMOS draws 36 to 44 pA,
+and the inverters' nMOS are 1 / 0.35 (average supply current over 0.9 us with S held, scratch deck at
+ff_hot).
+
+**Driver droop hidden by its load.** unit_drv hung all 256 B9 units on one driver, which spread a
+three-state leak over four times the capacitance it sees in the converter. The unit benches load their
+cell with the kit's MIM units directly, 64 for a driver, 256 for an input switch and 512 for a
+top-plate switch.
+
 ## 3. Conversion controller and co-simulation
 
 **Corrupted outputs from a 34-bit vector.** With all controller outputs in one 34-bit vector, smp
@@ -237,3 +306,24 @@ the comparator costs 10.4 dB of SNDR, 1.3 dB less than 1 LSB added to the input.
 a binary search without redundancy leaves an error no larger than the residue it was made on, so the
 code error is smaller than the noise sample. The budget of the architecture adds the comparator noise
 to the input, so it errs on the safe side.
+
+**Gear alone misdecides in the threshold sweep.** Each setting of the threshold deck was compared
+with a 20 ps trapezoidal sweep of the same deck (convert at tt, old driver). At the words of code 25,
+gear decided high at -0.85 mV and low at -0.40 and +0.05 mV, a mixed band, where the reference flipped
+once between +0.19 and +0.38 mV. With two decisions a period gear was still 0.1 to 1 mV off the
+reference, and with trtol = 3 it strayed once at mid-scale. The deck integrates with gear at
+trtol = 1, which agreed with the reference at codes 609, 25 and 512 and at the six levels. The
+search now fails on any sweep whose decisions are not monotonic.
+
+**Reference windows too short.** CKC at the comparator rises 2.43 ns after its nominal edge (all 20
+edges at tt), so a fine window from 2 ns before to 8 ns after left only 3.6 ns of fine steps. The
+windows run from 1 ns before to 10 ns after each edge.
+
+**Figures printed twice by the reference.** A batch deck with a control block runs its .tran line
+and every .meas once more. The reference deck runs and measures in its control block alone.
+
+**Convert run over its CPU budget.** With the new driver and gear, a convert run took 59 CPU-s of
+transient at tt. The transient's step is set by the circuit's edges, not by truncation error (trtol
+3 and 12 gave the same 6610 points), so the sign-off deck steps at up to 20 ns with a relative
+tolerance of 2e-3, which took 46 CPU-s with the same codes at 0.285 and -1.425 V and supply currents
+within 1 %. The reference keeps ngspice's defaults.

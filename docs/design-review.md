@@ -5,7 +5,7 @@
 The plan of the architecture was reviewed against the specification before any circuit was built, and
 a second reading of the plan added two cases on the comparator benches. The first cut was then read
 as netlists and waveforms and run at three crossings of the specification's ranges, and the plan as
-changed for it was read once more (sections 4 and 5). Each finding below is kept as
+changed for it was read once more (sections 4 and 5). The signed-off converter was then read as netlists, waveforms and power by cell, and the plan for the drawn cells and conversion on request once more (sections 6 and 7). Each finding below is kept as
 the failing case, its fix, and the test or run that covers it in this project. A finding whose part is
 not built yet is marked pending, with the reason, and stands in the pending list of the sign-off.
 
@@ -54,3 +54,24 @@ figure, which fails the row. The run was made on a scratch copy of the cell and 
 | U3 | The crossings would simulate a bare comparator schematic once the drawn core loses its wire loads | Crossing figures on the wrong netlist | Every configuration that simulates the comparator gives it the same layout key | signoff/namquill.toml and signoff/crossings.toml, each with the comparator's layout |
 | U4 | A planted switch-gate swap was caught only because comp_hold's edge measure found nothing | Fault counted by a missing value, its current never printed | comp_hold averages 1.005 to 1.105 us after the clock edge and prints both polarities | The fault comp_gate_swap in signoff/comparator.toml, caught by comp_hold_current through its value (65 to 112 uA) |
 
+
+## 6. Review of the signed-off converter
+
+The converter that signed off on all three configurations was read as netlists and waveforms, its
+power was split by cell, and the controller's flow report was read. The faults found are listed
+below.
+
+| Id | Failing case | Severity | Fix | Test or run that covers it |
+|---|---|---|---|---|
+| G1 | With the trapezoidal method at a 10 ns step the latch rings, and a close decision in the whole-converter decks goes the wrong way (high at -1.63 mV, low at +1.51 mV at the pins, tt) | DC rows, model thresholds and agreement rest on solver error of about 0.7 LSB | Every deck that decides a residue integrates with gear, and the threshold deck also at trtol = 1. The threshold search fails when its decisions are not monotonic in the sweep. A reference run with a time point every 20 ps over each evaluation checks the sign-off settings' codes | `make reference` (docs/decision-reference.md), the threshold tests in tests/test_model.py, and every DC row, agreement and SNDR run again in CI |
+| G2 | Short regular-Vt pMOS that are off in a held state leak 37 nA each at ff_hot (six in each drv, one in each switch inverter) | 6.7 uW of the 12.1 uW drawn from VDD at ff_hot | No device that is off in a held state is a short regular-Vt one in drv, tgate and topsw (high-Vt, or at least 0.35 um long) | tests/test_cells.py on the tgate and topsw netlists, and convert's power at ff_hot against tt |
+| G3 | The drivers' ramps drew more from VDD than the arrays take from VREF (2.57 uW at tt), their helpers drifted from 0.76 to 1.14 in ratio, and each convert run took 155 to 187 CPU-s | Power and CI time | A driver of 18 devices: the old output device opens at once, a current-limited helper moves the plate from the edge, and the new output device closes through a gate ramp. convert prints the drivers' VDD share | power_drv_uw of convert at every corner (datasheet section 8), plate_swing at every corner and crossing. The share is above the 0.6 uW budget and stands in the pending list |
+| G4 | The controller draws 5.3 to 5.6 uW in the flow's report, with 34 hold buffers forced by a zero output minimum delay | The macro's power is twice the converter's | Output delays from the analog core's needs, small clock buffers, the kit's clock gate for CKC and the registers | The next issue: logic_flow's power figures and the idle bench. Not covered yet |
+| G5 | The model-spread comparison ran on ten seeds of a record made before the sign-off's start-up file and with the errors of G1 | The comparison cannot settle anything | Both runs on the same seeds, at least 20, compared as sigmas with their 90 % confidence intervals | `make mismatch` and `make model-spread` (docs/mismatch-codes.md, docs/model-spread.md) |
+| G6 | CI took 191 CPU-minutes, about 100 minutes on two cores | CI over its limit on a smaller machine | The simpler driver, a shorter threshold sweep, and the convert deck at a 20 ns step and a relative tolerance of 2e-3, which the reference confirms | The README records the user and system time of a clean-clone .ci/run |
+
+## 7. Review of the plan for the drawn cells and conversion on request
+
+| Id | Failing case | Severity | Fix | Test or run that covers it |
+|---|---|---|---|---|
+| P3 | 48 convert runs at 90 CPU-s are 72 CPU-minutes, and the rest of the run took 41 to 67 before the idle bench and the drawn cells' configurations | CI over 120 CPU-minutes | 120 CPU-minutes for the whole run and 60 CPU-s for a convert run, threshold search included | The README's measured CPU time of .ci/run, and the convert_cpu item of the pending list while a run exceeds 60 CPU-s |
