@@ -26,11 +26,23 @@ MIM_SIGMA_UM = 0.0047                # kit MIM mismatch, relative, um over root 
 SWEEP_SAMPLE = PERIOD / 4
 SWEEP_CYCLE = PERIOD / 2
 
-# Threshold sweeps, window (V) and decisions. Every nominal threshold at the
-# corners has been within 1 mV, which the first covers at 0.47 mV a step. The
+# Threshold sweeps, window (V) and measured decisions. The comparator with the
+# DAC at its pins repeats its decisions to about 0.45 mV at ss_1v62_hot_low,
+# where a 20 ps trapezoidal reference decided high at -0.57 mV and low at
+# -0.15 mV, so the first sweep steps at about 0.9 mV and covers +-3.5 mV. The
 # wider ones serve a comparator whose own offset is large, as in a mismatch
 # sample.
-SWEEPS = ((2e-3, 8), (6e-3, 12), (12e-3, 12))
+SWEEPS = ((4e-3, 8), (12e-3, 12), (24e-3, 12))
+
+# Each measured decision follows a priming decision forced by a step of
+# PRIME_VOLTS on the two references, which moves the pins by about 19 mV. Without
+# it the sweep at ss_1v62_hot_low decided high at -0.76 mV and low at -0.33 mV,
+# at a 1 ns step and with backward Euler alike, because the comparator keeps a
+# memory of its last decision. The priming sign is that of the converter's
+# ninth decision, which precedes the tenth in the conversion.
+PRIME_VOLTS = 20e-3
+PRIME_LEAD = 200e-9                  # pulse starts this long before its edge
+PRIME_HOLD = 150e-9                  # and ends this long after it
 
 # With gear alone the sweep decided high 0.1 to 1 mV below where a 20 ps
 # trapezoidal reference flipped, and with trtol=3 it still strayed once at
@@ -188,9 +200,14 @@ def dac_offset(folder, header, netlist, code, farads, sweeps=SWEEPS):
 
 
 def sweep_edges(decisions):
-    """CKC rising edges of the threshold sweep."""
+    """CKC rising edges of the threshold sweep, a priming edge before each measured one."""
     first = SWEEP_SAMPLE + PERIOD
-    return [first + index * SWEEP_CYCLE for index in range(decisions)]
+    return [first + index * SWEEP_CYCLE for index in range(2 * decisions)]
+
+
+def priming_high(code):
+    """Sign of the ninth decision of `code`, which kept or cleared B1."""
+    return bool((code >> 1) & 1)
 
 
 def offset_deck(header, netlist, code, farads, window, decisions=12):
@@ -200,27 +217,33 @@ def offset_deck(header, netlist, code, farads, window, decisions=12):
     simulated groups, and hold its words. The comparator then decides once a
     sweep cycle while the two arrays' references move apart. The P array's VREF
     rises and the N array's falls, which sweeps the pins over about +-window.
-    The flip point is the threshold, kickback into the floating top plates
-    included.
+    Every other decision is a priming one, forced to the sign of the ninth
+    decision by a pulse on both references. The flip point of the measured
+    decisions is the threshold, kickback into the floating top plates included.
     """
     word_p, word_n = state_words(code)
     ratio = level_ratio(farads, word_p, word_n)
     edges = sweep_edges(decisions)
     start = edges[0] - SWEEP_CYCLE / 2
-    stop = start + (decisions + 0.5) * SWEEP_CYCLE
+    stop = start + (len(edges) + 0.5) * SWEEP_CYCLE
+    priming = edges[0] - PRIME_LEAD
+    # a higher P reference lowers V(INP) - V(INN), so a high priming decision lowers it
+    prime = -PRIME_VOLTS if priming_high(code) else PRIME_VOLTS
     lines = opening(f"model offset: comparator on the DAC, words {word_p:010b} {word_n:010b}", header, netlist)
     lines += [split_analog(), ""]
     lines += [
         f".param tc={PERIOD} tcyc={SWEEP_CYCLE} tsmpt={SWEEP_SAMPLE} ed=0.5n dl=1n",
         f".param vth={{vref*{ratio:.9f}}}",
-        f".param sweep={{4*{window}}}",
+        f".param sweep={{4*{window}}} prime={prime}",
         "",
         "* supplies and references, the P and N references sweeping apart",
         "vvdd vdd 0 {vdd}",
         "vvddd vddd 0 {vdd}",
-        "vvref vrefps 0 pwl(0 {vref+sweep/4} " + f"{start} {{vref+sweep/4}} {stop} {{vref-sweep/4}})",
+        "vvref vrefpa 0 pwl(0 {vref+sweep/4} " + f"{start} {{vref+sweep/4}} {stop} {{vref-sweep/4}})",
+        f"vprimep vrefps vrefpa pulse(0 {{prime}} {priming} 2n 2n {PRIME_LEAD + PRIME_HOLD} {{2*tcyc}})",
         "rvref vrefps vrefp 20",
-        "vvrefn vrefns 0 pwl(0 {vref-sweep/4} " + f"{start} {{vref-sweep/4}} {stop} {{vref+sweep/4}})",
+        "vvrefn vrefna 0 pwl(0 {vref-sweep/4} " + f"{start} {{vref-sweep/4}} {stop} {{vref+sweep/4}})",
+        f"vprimen vrefns vrefna pulse(0 {{-prime}} {priming} 2n 2n {PRIME_LEAD + PRIME_HOLD} {{2*tcyc}})",
         "rvrefn vrefns vrefn 20",
         "vvcm vcms 0 {vcm}",
         "rvcm vcms vcm 1k",
@@ -258,10 +281,12 @@ def offset_deck(header, netlist, code, farads, window, decisions=12):
         f".tran 10n {edges[-1] + SWEEP_CYCLE / 2}",
         ".save v(xadc.topn) v(xadc.topp) v(cmp) v(vdd)",
     ]
-    for index, edge in enumerate(edges):
-        lines.append(f".meas tran vn_{index} find v(xadc.topn) at={edge - 2e-9}")
-        lines.append(f".meas tran vp_{index} find v(xadc.topp) at={edge - 2e-9}")
-        lines.append(f".meas tran q_{index} find v(cmp) at={edge + 0.45 * SWEEP_CYCLE}")
+    for index in range(decisions):
+        primed, measured = edges[2 * index], edges[2 * index + 1]
+        lines.append(f".meas tran qp_{index} find v(cmp) at={primed + 0.45 * SWEEP_CYCLE}")
+        lines.append(f".meas tran vn_{index} find v(xadc.topn) at={measured - 2e-9}")
+        lines.append(f".meas tran vp_{index} find v(xadc.topp) at={measured - 2e-9}")
+        lines.append(f".meas tran q_{index} find v(cmp) at={measured + 0.45 * SWEEP_CYCLE}")
     lines += [".meas tran v_supply find v(vdd) at=1n", ".end", ""]
     return "\n".join(lines)
 
@@ -273,6 +298,9 @@ def offset_sweep(folder, header, netlist, code, farads, window, decisions=12):
     supply = values["v_supply"]
     pins, decided = [], []
     for index in range(decisions):
+        forced = values[f"qp_{index}"]
+        if (forced > 0.9 * supply) != priming_high(code) or 0.1 * supply < forced < 0.9 * supply:
+            raise SimulationError(f"offset run: priming decision {index} left Q at {forced:.3f} V")
         level = values[f"q_{index}"]
         if 0.1 * supply < level < 0.9 * supply:
             raise SimulationError(f"offset run: decision {index} left Q at {level:.3f} V")

@@ -291,10 +291,10 @@ def test_dac_offset_widens_only_a_sweep_that_never_moves(monkeypatch):
         pins = np.linspace(-window, window, decisions)
         return pins, list(pins > 5e-3)
     monkeypatch.setattr(blocks, "offset_sweep", sweep)
-    assert blocks.dac_offset("f", "h", "n", 512, UNITS) == pytest.approx(5e-3, abs=0.6e-3)
-    assert calls == [(2e-3, 8), (6e-3, 12)]
+    assert blocks.dac_offset("f", "h", "n", 512, UNITS) == pytest.approx(5e-3, abs=1.2e-3)
+    assert calls == [(4e-3, 8), (12e-3, 12)]
     calls.clear()
-    assert blocks.dac_offset("f", "h", "n", 512, UNITS) == pytest.approx(5e-3, abs=0.6e-3)
+    assert blocks.dac_offset("f", "h", "n", 512, UNITS) == pytest.approx(5e-3, abs=1.2e-3)
     with pytest.raises(SimulationError, match="never moved"):
         blocks.dac_offset("f", "h", "n", 512, UNITS, sweeps=((2e-3, 8), (4e-3, 8)))
 
@@ -308,12 +308,13 @@ def test_dac_offset_fails_a_mixed_first_sweep(monkeypatch):
     monkeypatch.setattr(blocks, "offset_sweep", sweep)
     with pytest.raises(SimulationError, match="not monotonic"):
         blocks.dac_offset("f", "h", "n", 512, UNITS)
-    assert calls == [2e-3]
+    assert calls == [4e-3]
 
 
-def test_first_sweep_steps_no_coarser_than_half_a_millivolt():
+def test_first_sweep_steps_past_the_comparators_repeatability():
+    # coarser than the 0.45 mV band the comparator leaves, finer than a third of an LSB
     window, decisions = blocks.SWEEPS[0]
-    assert 2 * window / (decisions + 0.5) < 0.5e-3
+    assert 0.6e-3 < 2 * window / (decisions + 0.5) < 1e-3
     assert [window for window, _ in blocks.SWEEPS] == sorted(window for window, _ in blocks.SWEEPS)
 
 
@@ -330,13 +331,53 @@ def test_threshold_decks_integrate_with_gear():
 def test_threshold_deck_measures_each_decision_inside_its_cycle():
     deck = blocks.offset_deck("h.spice", "n.spice", 25, UNITS * 10e-15, 3e-3, decisions=12)
     edges = blocks.sweep_edges(12)
+    assert len(edges) == 24
     stop = float(next(line for line in deck.splitlines() if line.startswith(".tran")).split()[2])
-    for index, edge in enumerate(edges):
+    for index in range(12):
+        primed, edge = edges[2 * index], edges[2 * index + 1]
+        forced = float(re.search(rf"qp_{index} find v\(cmp\) at=(\S+)", deck)[1])
         pin = float(re.search(rf"vn_{index} find v\(xadc.topn\) at=(\S+)", deck)[1])
         decision = float(re.search(rf"q_{index} find v\(cmp\) at=(\S+)", deck)[1])
-        assert edge - 5e-9 < pin < edge < decision < edge + blocks.SWEEP_CYCLE / 2 <= stop
+        assert primed < forced < primed + blocks.SWEEP_CYCLE / 2 < edge - 5e-9 < pin < edge < decision
+        assert decision < edge + blocks.SWEEP_CYCLE / 2 <= stop
+    assert f"q_12 " not in deck
     # only what the measures read is saved
     assert ".save v(xadc.topn) v(xadc.topp) v(cmp) v(vdd)" in deck
+
+
+def test_priming_follows_the_ninth_decision():
+    # code 998 kept B1 (high), code 25 cleared it (low)
+    assert blocks.priming_high(998) is True
+    assert blocks.priming_high(25) is False
+    high = blocks.offset_deck("h.spice", "n.spice", 998, UNITS * 10e-15, 3e-3, decisions=4)
+    low = blocks.offset_deck("h.spice", "n.spice", 25, UNITS * 10e-15, 3e-3, decisions=4)
+    # a higher P reference lowers V(INP) - V(INN), so a high priming decision lowers it
+    assert f"prime={-blocks.PRIME_VOLTS}" in high and f"prime={blocks.PRIME_VOLTS}" in low
+    for deck in (high, low):
+        pulse = re.search(r"vprimep vrefps vrefpa pulse\(0 \{prime\} (\S+) 2n 2n (\S+) \{2\*tcyc\}\)", deck)
+        assert pulse and float(pulse[1]) == pytest.approx(blocks.sweep_edges(4)[0] - blocks.PRIME_LEAD)
+        assert float(pulse[2]) == pytest.approx(blocks.PRIME_LEAD + blocks.PRIME_HOLD)
+        assert "vprimen vrefns vrefna pulse(0 {-prime} " in deck
+
+
+def sweep_log(forced, decisions, supply=1.8):
+    lines = [f"v_supply = {supply}"]
+    for index, (primed, high) in enumerate(zip(forced, decisions)):
+        lines += [f"qp_{index} = {supply if primed else 0.0}", f"q_{index} = {supply if high else 0.0}",
+                  f"vn_{index} = {1.0 + index * 1e-3}", f"vp_{index} = 1.0"]
+    return "\n".join(lines) + "\n"
+
+
+def test_sweep_fails_when_a_priming_decision_goes_the_other_way(monkeypatch, tmp_path):
+    monkeypatch.setattr(blocks, "run", lambda folder, name, deck: sweep_log([False, True, False], [False, True, True]))
+    with pytest.raises(SimulationError, match="priming decision 1"):
+        blocks.offset_sweep(tmp_path, "h.spice", "n.spice", 25, UNITS * 10e-15, 3e-3, decisions=3)
+    monkeypatch.setattr(blocks, "run", lambda folder, name, deck: sweep_log([True] * 3, [False, True, True]))
+    with pytest.raises(SimulationError, match="priming decision 0"):
+        blocks.offset_sweep(tmp_path, "h.spice", "n.spice", 25, UNITS * 10e-15, 3e-3, decisions=3)
+    monkeypatch.setattr(blocks, "run", lambda folder, name, deck: sweep_log([False] * 3, [False, True, True]))
+    pins, decided = blocks.offset_sweep(tmp_path, "h.spice", "n.spice", 25, UNITS * 10e-15, 3e-3, decisions=3)
+    assert decided == [False, True, True] and pins == pytest.approx([0.0, 1e-3, 2e-3])
 
 
 def test_state_words_of_the_tenth_decision():
