@@ -8,20 +8,33 @@ binary search. In the comparator, nMOS switches under the low-Vt input pair are 
 opposite first-stage node, so the losing branch opens once the decision is made and a held decision
 costs only leakage.
 
-The datasheet, docs/datasheet.md, gives the pins, the timing of a conversion, the figures at every
-corner and the layout.
+The analog core `sar_analog` holds the blocks below. Each controller output reaches it through a kit
+buffer (sky130_fd_sc_hd__buf_2) on the logic rail VDDD, and the comparator's decision returns through
+a kit inverter on CMPB.
 
-![Drawn comparator core](docs/comparator-layout.png)
+```
+ VINP -1k-+- tgate x10 -+ bottom plates               TOPP -+
+          |             +- cdac P (256 ... 1 + X) ----------+ INN
+ VINN -1k-+- tgate x10 -+                                    +-- comparator -- Q, QB --> sar_ctrl
+          drv x28 ------+- cdac N (256 ... 1 + X) ---- TOPN -+ INP
+ VREF -20R- drv supply            VCM -1k- topsw -- TOPP, TOPN
+ CLK 1.2 MHz --------------------------------------------------------------------> sar_ctrl
+ sar_ctrl -- SMP SMPT CKC DP[9:0] DN[9:0] -- sky130_fd_sc_hd__buf_2 (VDDD) --> sar_analog
+```
+
+The datasheet, docs/datasheet.md, gives the pins, the timing of a conversion, the figures at every
+corner and the layout of the drawn comparator core.
 
 ## 1. Results
 
 The table below gives each row of the specification with its worst figure over the locked corners
-(tt, ss_cold, ss_hot, ff_hot). Every figure comes from one run, the CI run of commit ee07617 on
-2026-12-25 (`.ci/run` on a clean clone with an empty HOME, 19 min 46 s on 8 cores, 158 tests passed,
-SIGNOFF PASS for each configuration). Its values.csv of each configuration is identical to that of
-the CI run of commit 837bc8f, which the datasheet and the tables in docs/ name. The comparator rows are simulated on the drawn core's
-extracted netlist, and the DAC, switches, drivers and kit gates on their schematics with junction
-areas and estimated wire loads.
+(tt, ss_cold, ss_hot, ff_hot), and the architecture's budgets that the sign-off holds. Every figure
+comes from one run, the CI run of commit 7bd3f97 on 2026-12-26 (`.ci/run` on a clean clone with an
+empty HOME, 224 tests passed, SIGNOFF PASS for comparator and namquill and SIGNOFF OPEN for
+crossings). It took 15 min 56 s on 8 cores and 98.6 minutes of CPU (5823.5 s user and 93.6 s
+system, from `/usr/bin/time -v`), against 191 CPU-minutes before. The comparator rows are simulated
+on the drawn core's extracted netlist, and the DAC, switches, drivers and kit gates on their
+schematics with junction areas and estimated wire loads.
 
 | Row | Limit | Figure | Worst at | Source |
 |---|---|---|---|---|
@@ -30,27 +43,33 @@ areas and estimated wire loads.
 | comp_noise | at most 800 uV rms | 332 uV rms | ss_hot | extracted, .noise estimate |
 | comp_noise_stretch | at most 500 uV rms | 332 uV rms | ss_hot | extracted, .noise estimate |
 | comp_offset_sigma | at most 8 mV | 3.38 mV | tt, 30 samples | extracted core, mismatch |
-| dc_code_error_tt | within 2 LSB | 0.66 LSB | tt, +0.57 of full scale | schematic, extracted comparator |
-| dc_code_error | within 3 LSB | 0.66 LSB | tt, ss_hot and ff_hot, ±0.57 of full scale | schematic, extracted comparator |
-| power | at most 20 uW | 6.00 uW | tt, -0.95 of full scale | schematic, extracted comparator |
-| sndr | at least 56 dB | 60.16 dB | ss_hot | model |
-| sndr_stretch | at least 59 dB | 60.16 dB | ss_hot | model |
-| model_agreement | within 1 LSB | 1 LSB | 7 of 24 runs, every corner | model against schematic transistors |
+| dc_code_error_tt | within 2 LSB | 0.34 LSB | tt, ±0.57 of full scale | schematic, extracted comparator |
+| dc_code_error | within 3 LSB | 0.66 LSB | ss_cold and ff_hot, ±0.57 of full scale | schematic, extracted comparator |
+| power | at most 20 uW | 5.00 uW | tt, -0.95 of full scale | schematic, extracted comparator |
+| sndr | at least 56 dB | 60.19 dB | ss_hot | model |
+| sndr_stretch | at least 59 dB | 60.19 dB | ss_hot | model |
+| model_agreement | within 1 LSB | 1 LSB | 4 of 24 runs, one at each corner | model against schematic transistors |
 | logic_bench | 0 | 0 failed checks of 46398 | | RTL, Icarus |
 | logic_reset | 0 | 0 unknown bits | | RTL, Icarus |
 | flow_violations | 0 | 0 | | routed sky130_fd_sc_hd |
 | flow_slack_slow | at least 0 ns | 0.935 ns (hold) | slow Liberty, 5 % derate | routed netlist |
 | flow_slack_fast | at least 0 ns | 0.287 ns (hold) | fast Liberty, 5 % derate | routed netlist |
-| plate_excursion (architecture budget) | at most 100 mV | 75.5 mV | ss_hot | schematic, extracted comparator |
+| plate_excursion (architecture budget) | at most 100 mV | 72.7 mV | ss_cold | schematic, extracted comparator |
 | top_charge_loss (architecture budget) | at most 1.6 fC | 0.35 fC | ss_hot | schematic |
+| drivers' VDD share (architecture budget, not a row) | 0.6 uW at tt | 1.52 uW, missed | tt, -0.95 of full scale | schematic |
+| power at ff_hot against tt (architecture budget, not a row) | 1.5 times | 1.15 times | -0.95 of full scale | schematic |
 
 The drawn comparator passes its own sign-off in the same run (zero DRC errors, an LVS match, the held
-current on the extracted netlist, both of its planted faults caught), and so do the four crossings
-of the specification's ranges (signoff/crossings.toml). The comparator delay misses the
-architecture's 2 ns design target at every corner, and the error model's code spread under mismatch
-is up to 2.3 times that of the transistor mismatch run (docs/model-spread.md), both recorded in the
-datasheet's last section. signoff/pending holds no row of the specification, only these two items
-and the gate that keeps runt pulses off CKC, which neither the cocotb bench nor static timing checks.
+current on the extracted netlist, both of its planted faults caught). The four crossings of the
+specification's ranges (signoff/crossings.toml) meet every row but one: a driver left three-state
+with its plate at VREF droops by up to 4.29 mV in 1 us against the 0.293 mV unit-cell budget, which
+stands in signoff/pending. The six levels at tt give the same codes with a time point every 20 ps
+over each evaluation as with the sign-off's settings (docs/decision-reference.md), and the error
+model's code spread under mismatch agrees with the transistors' on the same 20 seeds within 90 %
+intervals (docs/model-spread.md). signoff/pending holds no row of the specification. It lists the
+droop row, the drivers' VDD share, a convert run's 70 to 85 CPU-s against the architecture's 60, the
+comparator delay's 2 ns design target, and the gate that keeps runt pulses off CKC, which neither the
+cocotb bench nor static timing checks.
 
 ## 2. Getting started
 
@@ -95,15 +114,18 @@ The planted faults are patches in tests/faults/, each applied by signoff to a co
 |---|---|---|
 | comp_gate_swap | A switch under the input pair gated from its own first-stage node, schematic and layout alike | comp_hold_current, 65 to 112 uA |
 | layout_pair_finger | An input-pair finger miswired in the layout alone | LVS |
-| dac_unit_count | 65 units on the B7 group of cdac instead of 64 | sndr through the error model, 50.34 to 50.40 dB |
+| dac_unit_count | 65 units on the B7 group of cdac instead of 64 | sndr through the error model, 50.38 to 50.44 dB |
 | logic_last_decision | The result register takes the trial word instead of the tenth decision | logic_bench |
 
 The pytest suite checks the DAC groups (m equal to mult, 5.12 pF a side), the switch, top-plate switch
-and driver unit benches, the comparator benches' measurements on behavioural stand-ins, the
-controller's sequence in a digital-only d_cosim run, the convert bench's decoding, the error model's
-equations, the SNDR code on synthesized sines with known quantization and added noise (and on
-missing or garbled records), the reading of the cocotb results and of the flow's reports, and the
-recording scripts. The make targets below run longer sweeps and record them in docs/, failures too.
+and driver unit benches, that no switch holds a regular-Vt device shorter than 0.35 um, the
+comparator benches' measurements on behavioural stand-ins, the controller's sequence in a
+digital-only d_cosim run, the convert bench's decoding, its drivers' supply and its fine-step
+reference windows, the error model's equations, the threshold search (monotonic sweeps only, primed
+decisions), the SNDR code on synthesized sines with known quantization and added noise (and on
+missing or garbled records), the confidence intervals of the spread comparison, the reading of the
+cocotb results and of the flow's reports, and the recording scripts. Every deck that decides a
+residue integrates with gear. The make targets below run longer sweeps and record them in docs/, failures too.
 
 | Target | Records |
 |---|---|

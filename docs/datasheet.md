@@ -7,8 +7,8 @@ comparator, and a SystemVerilog controller runs the binary search. In the compar
 under the low-Vt input pair are gated from the opposite first-stage node, so the losing branch opens
 once the decision is made and a held decision costs only leakage.
 
-Every figure below comes from one run, the CI run of commit 837bc8f (`.ci/run` on a clean clone with an
-empty HOME, 20 min 6 s on 8 cores), unless the text names another. Each figure says whether it comes from
+Every figure below comes from one run, the CI run of commit 7bd3f97 (`.ci/run` on a clean clone with an
+empty HOME, 15 min 56 s on 8 cores, 98.6 CPU-minutes), unless the text names another. Each figure says whether it comes from
 the error model, from schematics or from the extracted comparator core. Schematics carry junction
 areas and estimated wire loads, and the comparator core is simulated from its drawn layout in every
 bench that holds it.
@@ -20,7 +20,8 @@ bench that holds it.
 - Bottom-plate sampling on low-Vt transmission gates, a top-plate switch that stays off above a 1.62 V
   supply, and drivers scaled with their groups' weight.
 - Switched double-tail comparator whose held decision draws 2.00 nA at most (extracted, ff_hot).
-- 60.16 dB SNDR at -1 dBFS at the worst corner (model), 6.00 uW at tt (transistors).
+- 60.19 dB SNDR at -1 dBFS at the worst corner (model), 5.00 uW at tt and 5.74 uW at ff_hot
+  (transistors).
 - Supply 1.62 to 1.98 V, -20 to 85 C, no trim.
 
 ## 2. Block diagram
@@ -40,9 +41,10 @@ it through a kit buffer (sky130_fd_sc_hd__buf_2) on the logic rail VDDD.
 
 Each array holds 512 cap_mim_m3_1 units of 10 fF. Its B9, B8 and B7 groups have four, two and one
 drivers, 64 units a driver, and the smaller groups one each. When its bit changes, a driver opens
-its old output device at once, moves the plate through a current-limited helper of about 20 to 30 uA
-from the edge, and closes the new output device through a gate ramp that reaches threshold about
-27 ns later, so no plate is dragged past its rails by the others through the floating top plate.
+its old output device at once, moves the plate through a current-limited helper of about 18 to 33 uA
+from the edge, and closes the new output device through a gate ramp of a few tens of nanoseconds,
+so no plate is dragged past its rails by the others through the floating top plate. One driver
+settles its 64 units to 0.1 LSB within 70 to 122 ns.
 While SMP is high the output pair is held off by series switches and its gates follow D, so the
 first drive after sampling is on within a nanosecond. The top-plate switch topsw pairs a high-Vt
 pMOS with a wide low-Vt nMOS, and no device of the switches and drivers that is off in a held state
@@ -114,32 +116,39 @@ run.
 
 | Corner | Code error, worst level (LSB) | Model agreement, worst level (LSB) | Levels the model matches exactly | Power, worst level (uW) |
 |---|---:|---:|---:|---:|
-| tt | 0.66 | 1 | 5 of 6 | 6.00 |
-| ss_cold | 0.34 | 1 | 5 of 6 | 5.32 |
-| ss_hot | 0.66 | 1 | 5 of 6 | 5.77 |
-| ff_hot | 0.66 | 1 | 2 of 6 | 13.93 |
+| tt | 0.34 | 1 | 5 of 6 | 5.00 |
+| ss_cold | 0.66 | 1 | 5 of 6 | 4.65 |
+| ss_hot | 0.34 | 1 | 5 of 6 | 4.98 |
+| ff_hot | 0.66 | 1 | 5 of 6 | 5.74 |
 | Limit | 2 at tt, 3 every corner | 1 every corner | | 20 at tt |
 
 The code error and power come from schematic transistors with the extracted comparator, and the
-agreement compares the model with them. Power at ff_hot is not a row of the specification, and most
-of it is drawn from VDD (section 8).
+agreement compares the model with them. Power at ff_hot is not a row of the specification. It is
+1.15 times the tt figure, inside the architecture's factor of 1.5 (section 8).
 
 The six levels convert at the typical corner as listed below. The ideal centre is
 512 vin / VREF + 511.5, and the model's code is its DC mode with this corner's block figures.
 
 | vin (V) | Code | Ideal centre | Error (LSB) | Model code | Model threshold (mV, at the pins) |
 |---:|---:|---:|---:|---:|---:|
-| -1.425 | 25 | 25.10 | 0.10 | 25 | -0.060 |
-| -0.855 | 220 | 219.66 | 0.34 | 220 | -0.038 |
-| -0.285 | 414 | 414.22 | 0.22 | 414 | -0.064 |
-| 0.285 | 609 | 608.78 | 0.22 | 609 | -0.179 |
-| 0.855 | 804 | 803.34 | 0.66 | 803 | -0.208 |
-| 1.425 | 998 | 997.90 | 0.10 | 998 | -0.191 |
+| -1.425 | 25 | 25.10 | 0.10 | 25 | +0.018 |
+| -0.855 | 220 | 219.66 | 0.34 | 220 | +0.057 |
+| -0.285 | 414 | 414.22 | 0.22 | 415 | -0.851 |
+| 0.285 | 609 | 608.78 | 0.22 | 609 | +0.163 |
+| 0.855 | 803 | 803.34 | 0.34 | 803 | +0.163 |
+| 1.425 | 998 | 997.90 | 0.10 | 998 | -0.705 |
 
 The model's threshold is the comparator's flip point with both arrays and their drivers at its pins,
 at the words of each level's tenth decision, so the kickback into the floating top plates is inside
-it. Within about 1 mV of that point the decisions come out in a mixed order on transistors, and the
-threshold is the middle of that band.
+it. The deck integrates with gear at trtol = 1, steps the pins by about 0.9 mV, and puts a priming
+decision of the ninth decision's sign before each measured one, because the comparator remembers its
+last decision. Its decisions must be monotonic in the sweep, or the run fails. The comparator
+repeats its decisions to about 0.45 mV at ss_1v62_hot_low, where a 20 ps reference found the same
+mixed band, so the threshold is known to about half a step.
+
+The six levels were also converted at tt by `make reference`, with a time point every 20 ps or less
+over each evaluation and the trapezoidal method (docs/decision-reference.md, commit 084c6c6), and
+each code equals the sign-off settings' code.
 
 ![DC code error at the six levels over the corners](plots/code-error.png)
 
@@ -177,45 +186,54 @@ noise and mismatch. The figures are listed below.
 
 | Corner | Unit (fF) | Top-plate parasitic (fF) | Attenuation | Threshold at mid-scale (mV) | Noise at the pins (uV rms) | kT/C at the pins (uV rms) | Settling residue | SNDR (dB) | ENOB (bits) |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|---:|
-| tt | 9.999 | 346.9 | 0.936 | -0.234 | 243 | 27.5 | 6.1e-9 | 60.50 | 9.76 |
-| ss_cold | 12.117 | 351.7 | 0.946 | -0.112 | 254 | 23.1 | 5.5e-8 | 60.47 | 9.75 |
-| ss_hot | 12.117 | 353.1 | 0.946 | -0.116 | 332 | 27.5 | 1.3e-7 | 60.16 | 9.70 |
-| ff_hot | 8.159 | 342.0 | 0.924 | -0.907 | 261 | 33.1 | 8.9e-10 | 60.50 | 9.76 |
+| tt | 9.999 | 346.9 | 0.937 | -0.795 | 243 | 27.5 | 7.0e-7 | 60.57 | 9.77 |
+| ss_cold | 12.117 | 351.7 | 0.946 | -0.805 | 254 | 23.1 | 1.5e-6 | 60.54 | 9.77 |
+| ss_hot | 12.117 | 353.1 | 0.946 | +0.113 | 332 | 27.5 | 3.1e-6 | 60.19 | 9.71 |
+| ff_hot | 8.159 | 342.0 | 0.924 | +0.116 | 261 | 33.1 | 3.9e-7 | 60.46 | 9.75 |
 
 The specification asks for at least 56 dB at the worst corner, and its stretch row for 59 dB. Both
 are met. The ideal 10-bit figure at -1 dBFS is 60.96 dB. The planted fault of 65 units on the B7
-group lowers the model's SNDR to 50.34 to 50.40 dB at the four corners.
+group lowers the model's SNDR to 50.38 to 50.44 dB at the four corners.
 
 ![Model output spectrum at the worst corner](plots/spectrum.png)
 
-The Walden figure of merit, P / (2^ENOB fs), is 69 fJ per conversion step at tt, from the power
-row's worst level (6.00 uW) and the model's ENOB at tt. In the model, noise at the comparator
+The Walden figure of merit, P / (2^ENOB fs), is 57 fJ per conversion step at tt, from the power
+row's worst level (5.00 uW) and the model's ENOB at tt. In the model, noise at the comparator
 costs less than the same noise at the input, because a wrong decision leaves an error no larger than
 the residue it was made on.
 
-The model was also compared at the six levels with the transistor mismatch run of commit 498be90, which
-holds the same circuits (docs/model-spread.md, made by `make model-spread` at commit 837bc8f).
-Its nominal codes match the transistors' within 1 LSB, but its code spread is 1.4 to 2.3 times theirs.
-The model's spread comes from the comparator offset that it draws alone (3.38 mV sigma at the pins,
-from 30 samples of the offset bench), because capacitor mismatch moves no code at these levels. The
-transistor spread of 0.70 to 0.84 LSB corresponds to about 1.9 to 2.3 mV at the pins, and ten samples
-leave it uncertain by about a quarter, so the cause of the difference was not settled. The
-comparison is recorded as a miss at -0.855 V, where the ratio exceeds 2.
+The model was also compared at the six levels with the transistor mismatch run on the same seeds,
+1 to 20 (docs/mismatch-codes.md, `make mismatch` at commit 4cb164e, and docs/model-spread.md,
+`make model-spread` at commit 7bd3f97). The two draws are unrelated, so only their spreads compare,
+each as a sample sigma with its 90 % chi-square interval. The model's sigma is 1.16 to 1.35 LSB and
+the transistors' 0.94 to 1.12 LSB, and every pair of intervals overlaps. The model's nominal codes
+match the transistors' within 1 LSB. Its spread comes from the comparator offset it draws (3.38 mV
+sigma at the pins, from 30 samples of the offset bench), because capacitor mismatch moves few codes
+at these levels.
 
 ## 8. Power
 
 Average power over the judged conversion is listed below by supply at each corner, from the level
-with the largest total. Logic power on VDDD is excluded.
+with the largest total (vin = -1.425 V at every corner). The drivers' share is the VDD power of the
+28 bottom-plate drivers alone, which convert feeds from a supply of their own. Logic power on VDDD
+is excluded.
 
-| Corner | Level (V) | VDD (uW) | VREF (uW) | Total (uW) |
+| Corner | VDD (uW) | of which drivers (uW) | VREF (uW) | Total (uW) |
 |---|---:|---:|---:|---:|
-| tt | -1.425 | 3.82 | 2.18 | 6.00 |
-| ss_cold | -1.425 | 2.73 | 2.59 | 5.32 |
-| ss_hot | -1.425 | 3.17 | 2.60 | 5.77 |
-| ff_hot | -1.425 | 12.10 | 1.83 | 13.93 |
+| tt | 2.75 | 1.52 | 2.25 | 5.00 |
+| ss_cold | 1.96 | 1.11 | 2.69 | 4.65 |
+| ss_hot | 2.25 | 1.18 | 2.73 | 4.98 |
+| ff_hot | 3.84 | 2.11 | 1.90 | 5.74 |
+| ff_1v62_hot_high | 2.35 | 1.24 | 3.56 | 5.90 |
+| ss_1v62_hot_low | 2.21 | 1.18 | 2.00 | 4.20 |
+| ff_1v98_cold_low | 3.35 | 1.92 | 1.87 | 5.22 |
+| ss_1v98_cold_high | 3.34 | 1.89 | 2.59 | 5.93 |
 
-The specification's limit is 20 uW at tt. Which devices draw the VDD power at ff_hot was not
-examined.
+The specification's limit is 20 uW at tt. The power at ff_hot is 1.15 times that at tt, inside the
+architecture's factor of 1.5, because no device that is off in a held state is a short regular-Vt
+one. The drivers draw 1.02 to 1.52 uW from VDD at tt over the six levels, against the architecture's
+0.6 uW, and most of it is the gate charge of the long limiters that ramp the output gates. This
+miss is listed in signoff/pending.
 
 ## 9. Layout
 
@@ -252,18 +270,24 @@ the result register takes the trial word instead of the tenth decision, fails lo
 
 The specification's ranges cross outside the locked corners. signoff/crossings.toml runs four of
 them with the project's own limits (ff and ss at 1.62 V and 85 C and at 1.98 V and -20 C, each with
-high or low passives), in the same run. Every row passes there: the worst code error is 0.66 LSB, model agreement at most 1 LSB, SNDR at
-least 60.08 dB, held current at most 1.78 nA, delay at most 2.90 ns and noise at most 353 uV on the
-extracted comparator, and no plate goes more than 67 mV beyond its rails. docs/crossings.md tabulates every row.
+high or low passives), in the same run. The worst code error is 1.1 LSB (code 999 at +0.95 of full
+scale, ff_1v98_cold_low), model agreement is at most 1 LSB, SNDR at least 60.04 dB, held current at
+most 1.78 nA, delay at most 2.90 ns and noise at most 353 uV on the extracted comparator, no plate
+goes more than 59 mV beyond its rails, and a top plate loses at most 0.35 fC. The driver's
+three-state droop with its plate at VREF misses its 0.293 mV budget at three crossings (4.29 mV at
+ff_1v62_hot_high), and the row stands in signoff/pending. docs/crossings.md tabulates every row.
 
 ## 12. Not yet met
 
 Every row of the specification is met in this run. The items below are not rows of the
-specification and stay open, and the first three are listed in signoff/pending.
+specification and stay open in signoff/pending.
 
 - The comparator delay misses the architecture's 2 ns design target (section 6).
-- The model's code spread under mismatch is 1.4 to 2.3 times that of the transistor mismatch run,
-  a miss at -0.855 V (section 7).
+- The drivers draw 1.52 uW from VDD at tt against the architecture's 0.6 uW (section 8).
+- A convert run takes 70 to 85 CPU-s against the architecture's 60, although the whole CI run takes
+  98.6 CPU-minutes, inside its 120.
+- A three-state driver with its plate at VREF droops by up to 4.29 mV in 1 us at the crossings,
+  against the unit-cell budget of 0.293 mV (section 11).
 - The runt-pulse gate on CKC is covered neither by the cocotb testbench, whose zero-delay RTL makes no
   runt, nor by static timing, which creates no clock-gating check on it.
 - The DAC, its switches and drivers are not drawn.

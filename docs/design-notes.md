@@ -228,6 +228,27 @@ in batch mode, so ngspice ran the analysis twice. The controller's state carried
 analysis, whose measures replaced the first ones (code 864 for an ideal 608.8 at tt, 0.285 V). The deck
 now has no `.control` block, and the bench fails if any measure is printed twice.
 
+**Codes moved by gear, the new driver and the primed threshold.** Between the CI run of 837bc8f
+(trapezoidal, previous driver) and that of 7bd3f97, the codes below moved, and every other code of
+the 48 runs at the locked corners and the crossings stayed. The earlier codes are read from that
+run's code-error plot and crossings record, where each error fixes the code. The model's threshold at
+tt moved from -0.060 to +0.018 mV at -1.425 V, from -0.179 to +0.163 mV at 0.285 V and from -0.191 to
+-0.705 mV at 1.425 V.
+
+| Corner | vin (V) | Code before | Code after | Ideal centre |
+|---|---:|---:|---:|---:|
+| tt | 0.855 | 804 | 803 | 803.34 |
+| ss_cold | 0.855 | 803 | 804 | 803.34 |
+| ss_hot | 0.855 | 804 | 803 | 803.34 |
+| ff_1v62_hot_high | 0.855 | 804 | 803 | 803.34 |
+| ss_1v62_hot_low | 0.855 | 803 | 804 | 803.34 |
+| ss_1v98_cold_high | 0.855 | 803 | 804 | 803.34 |
+| ff_1v98_cold_low | 1.425 | 998 | 999 | 997.90 |
+
+Both codes at 0.855 V lie within 0.66 LSB of the ideal centre, so these moves swap which corner
+rounds up. The worst code error at tt fell from 0.66 to 0.34 LSB, and at the crossings it rose from
+0.66 to 1.1 LSB (ff_1v98_cold_low, +0.95 of full scale), within the 3 LSB limit.
+
 ## 5. Comparator layout
 
 Figures in this section come from `signoff extract signoff/comparator.toml comparator` and from
