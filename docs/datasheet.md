@@ -44,7 +44,8 @@ drivers, 64 units a driver, and the smaller groups one each. When its bit change
 its old output device at once, moves the plate through a current-limited helper of about 18 to 33 uA
 from the edge, and closes the new output device through a gate ramp of a few tens of nanoseconds,
 so no plate is dragged past its rails by the others through the floating top plate. One driver
-settles its 64 units to 0.1 LSB within 70 to 122 ns.
+settles its 64 units to 0.1 LSB in 55 to 123 ns at the four crossings (unit_drv in the same run),
+inside the 417 ns a bit cycle leaves.
 While SMP is high the output pair is held off by series switches and its gates follow D, so the
 first drive after sampling is on within a nanosecond. The top-plate switch topsw pairs a high-Vt
 pMOS with a wide low-Vt nMOS, and no device of the switches and drivers that is off in a held state
