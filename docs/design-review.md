@@ -63,7 +63,7 @@ below.
 
 | Id | Failing case | Severity | Fix | Test or run that covers it |
 |---|---|---|---|---|
-| G1 | With the trapezoidal method at a 10 ns step the latch rings, and a close decision in the whole-converter decks goes the wrong way (high at -1.63 mV, low at +1.51 mV at the pins, tt) | DC rows, model thresholds and agreement rest on solver error of about 0.7 LSB | Every deck that decides a residue integrates with gear, and the threshold deck also at trtol = 1. The threshold search fails when its decisions are not monotonic in the sweep. A reference run with a time point every 20 ps over each evaluation checks the sign-off settings' codes | `make reference` (docs/decision-reference.md), the threshold tests in tests/test_model.py, and every DC row, agreement and SNDR run again in CI |
+| G1 | With the trapezoidal method at a 10 ns step the latch rings, and a close decision in the whole-converter decks goes the wrong way (high at -1.63 mV, low at +1.51 mV at the pins, tt) | DC rows, model thresholds and agreement rest on solver error of about 0.7 LSB | Every deck that decides a residue integrates with gear, and the threshold deck also at trtol = 1, with a priming decision before each measured one and steps of about 0.9 mV, past the comparator's own 0.45 mV repeatability. The threshold search fails when its decisions are not monotonic in the sweep. A reference run with a time point every 20 ps over each evaluation checks the sign-off settings' codes | `make reference` (docs/decision-reference.md), the threshold tests in tests/test_model.py, and every DC row, agreement and SNDR run again in CI |
 | G2 | Short regular-Vt pMOS that are off in a held state leak 37 nA each at ff_hot (six in each drv, one in each switch inverter) | 6.7 uW of the 12.1 uW drawn from VDD at ff_hot | No device that is off in a held state is a short regular-Vt one in drv, tgate and topsw (high-Vt, or at least 0.35 um long) | tests/test_cells.py on the tgate and topsw netlists, and convert's power at ff_hot against tt |
 | G3 | The drivers' ramps drew more from VDD than the arrays take from VREF (2.57 uW at tt), their helpers drifted from 0.76 to 1.14 in ratio, and each convert run took 155 to 187 CPU-s | Power and CI time | A driver of 18 devices: the old output device opens at once, a current-limited helper moves the plate from the edge, and the new output device closes through a gate ramp. convert prints the drivers' VDD share | power_drv_uw of convert at every corner (datasheet section 8), plate_swing at every corner and crossing. The share is above the 0.6 uW budget and stands in the pending list |
 | G4 | The controller draws 5.3 to 5.6 uW in the flow's report, with 34 hold buffers forced by a zero output minimum delay | The macro's power is twice the converter's | Output delays from the analog core's needs, small clock buffers, the kit's clock gate for CKC and the registers | The next issue: logic_flow's power figures and the idle bench. Not covered yet |
