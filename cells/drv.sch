@@ -80,8 +80,9 @@ C {devices/lab_pin.sym} 380 0 0 0 {name=lMPG_g lab=D}
 C {devices/lab_pin.sym} 420 30 0 1 {name=lMPG_d lab=PG}
 C {devices/lab_pin.sym} 420 -30 0 1 {name=lMPG_s lab=VDD}
 C {devices/lab_pin.sym} 420 0 0 1 {name=lMPG_b lab=VDD}
-T {turns the p output
-off at once} 460 -40 0 0 0.2 0.2 {}
+T {0.84 / 0.15 hvt: turns the p
+output off at once, and high-Vt
+because it is off while D is high} 460 -40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=MNGL
 L=18
 W=0.42
@@ -121,6 +122,8 @@ C {devices/lab_pin.sym} 380 400 0 0 {name=lMNGL2_g lab=VDD}
 C {devices/lab_pin.sym} 420 370 0 1 {name=lMNGL2_d lab=PGM}
 C {devices/lab_pin.sym} 420 430 0 1 {name=lMNGL2_s lab=PGL}
 C {devices/lab_pin.sym} 420 400 0 1 {name=lMNGL2_b lab=VSS}
+T {second 0.42 / 18 limiter
+of the PG ramp} 460 360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 600 0 0 {name=MNG
 L=0.35
 W=0.42
@@ -139,8 +142,11 @@ C {devices/lab_pin.sym} 380 600 0 0 {name=lMNG_g lab=D}
 C {devices/lab_pin.sym} 420 570 0 1 {name=lMNG_d lab=PGL}
 C {devices/lab_pin.sym} 420 630 0 1 {name=lMNG_s lab=VSS}
 C {devices/lab_pin.sym} 420 600 0 1 {name=lMNG_b lab=VSS}
-T {switch next to the rail,
-limiter next to the node} 460 560 0 0 0.2 0.2 {}
+T {0.42 / 0.35: the limiters set
+the current, and 0.35 long because
+it is off while D is low. Switch
+next to the rail, limiter next
+to the node} 460 560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 800 0 0 0 {name=MPN
 L=0.15
 W=0.42
@@ -159,7 +165,10 @@ C {devices/lab_pin.sym} 780 0 0 0 {name=lMPN_g lab=D}
 C {devices/lab_pin.sym} 820 30 0 1 {name=lMPN_d lab=NGL}
 C {devices/lab_pin.sym} 820 -30 0 1 {name=lMPN_s lab=VDD}
 C {devices/lab_pin.sym} 820 0 0 1 {name=lMPN_b lab=VDD}
-T {switch next to the rail} 860 -40 0 0 0.2 0.2 {}
+T {0.42 / 0.15 hvt: minimum, the
+limiters set the current. Off
+while D is high. Switch next to
+the rail} 860 -40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 200 0 0 {name=MPNL2
 L=18
 W=0.42
@@ -200,6 +209,8 @@ C {devices/lab_pin.sym} 780 400 0 0 {name=lMPNL_g lab=VSS}
 C {devices/lab_pin.sym} 820 430 0 1 {name=lMPNL_d lab=NG}
 C {devices/lab_pin.sym} 820 370 0 1 {name=lMPNL_s lab=NGM}
 C {devices/lab_pin.sym} 820 400 0 1 {name=lMPNL_b lab=VDD}
+T {second 0.42 / 18 limiter
+of the NG ramp} 860 360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 600 0 0 {name=MNN
 L=0.35
 W=0.42
@@ -218,8 +229,9 @@ C {devices/lab_pin.sym} 780 600 0 0 {name=lMNN_g lab=D}
 C {devices/lab_pin.sym} 820 570 0 1 {name=lMNN_d lab=NG}
 C {devices/lab_pin.sym} 820 630 0 1 {name=lMNN_s lab=VSS}
 C {devices/lab_pin.sym} 820 600 0 1 {name=lMNN_b lab=VSS}
-T {turns the n output
-off at once} 860 560 0 0 0.2 0.2 {}
+T {0.42 / 0.35: turns the n output
+off at once, 0.35 long because it
+is off while D is low} 860 560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=MPZ
 L=0.35
 W=16
@@ -304,7 +316,9 @@ C {devices/lab_pin.sym} 1180 600 0 0 {name=lMNZ_g lab=ZB}
 C {devices/lab_pin.sym} 1220 570 0 1 {name=lMNZ_d lab=Y}
 C {devices/lab_pin.sym} 1220 630 0 1 {name=lMNZ_s lab=VSS}
 C {devices/lab_pin.sym} 1220 600 0 1 {name=lMNZ_b lab=VSS}
-T {three-state switch} 1260 560 0 0 0.2 0.2 {}
+T {2 / 0.35, as MNO, so the
+n stack is 1.7 kOhm at tt.
+Three-state switch} 1260 560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1650 0 0 0 {name=MHL
 L=1
 W=1.1
