@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from model.corner import environment, parameters  # noqa: E402
-from model.netlist import NetlistError  # noqa: E402
+from model.netlist import NetlistError, logical_lines  # noqa: E402
 from model.sar import dc_code, ideal_code  # noqa: E402
 from model.spice import INTEGRATION, SimulationError, measures, run  # noqa: E402
 
@@ -52,16 +52,6 @@ BenchError = SimulationError
 # ------------------------------------------------------------------------------
 # Drivers on a supply of their own
 # ------------------------------------------------------------------------------
-
-def logical_lines(text):
-    lines = []
-    for raw in text.splitlines():
-        if raw.lstrip().startswith("+") and lines:
-            lines[-1] += " " + raw.lstrip()[1:].strip()
-        else:
-            lines.append(raw)
-    return lines
-
 
 def drivers_apart(text):
     """sar_analog as sar_analog_drv, with every drv instance's VDD on its own port.

@@ -23,16 +23,21 @@ class Group:
     length_um: float
 
 
+def logical_lines(text):
+    """Lines of a SPICE text with each continuation joined to the line it continues."""
+    lines = []
+    for raw in text.splitlines():
+        if raw.lstrip().startswith("+") and lines:
+            lines[-1] += " " + raw.lstrip()[1:].strip()
+        else:
+            lines.append(raw)
+    return lines
+
+
 def subcircuit(text, name):
     """Body lines of one .subckt, continuation lines joined."""
-    lines, inside, body = [], False, []
-    for raw in text.splitlines():
-        line = raw.strip()
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    for line in lines:
+    inside, body = False, []
+    for line in (raw.strip() for raw in logical_lines(text)):
         words = line.split()
         if not words:
             continue
