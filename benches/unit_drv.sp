@@ -16,8 +16,8 @@ rd ds d 100
 
 * ---- one of the four B9 drivers and its 64 units -------------------------------
 xdut vdd 0 vref d z out drv
-* its share of the estimated wire load on B9
 xload 0 out sky130_fd_pr__cap_mim_m3_1 W=2.086 L=2.086 m=64 mult=64
+* its share of the estimated wire load on B9
 cwload out 0 32f
 
 .control
