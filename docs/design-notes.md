@@ -336,6 +336,18 @@ reference, and with trtol = 3 it strayed once at mid-scale. The deck integrates 
 trtol = 1, which agreed with the reference at codes 609, 25 and 512 and at the six levels. The
 search now fails on any sweep whose decisions are not monotonic.
 
+**Threshold sweep failing at the crossings.** In the first clean-clone CI run of the new driver
+(commit 3cead43), 3 of the 24 convert runs of signoff/crossings.toml stopped on a sweep that was not
+monotonic, for example high at -0.76 mV and low at -0.33 mV at ss_1v62_hot_low, -0.285 V. The same
+deck at a 1 ns step, at trtol = 0.2 and with backward Euler gave the same band. A priming decision
+before each measured one, forced by a 20 mV pulse on both references, removed it at two of the three
+runs, and at the third the band stayed (high at -0.62 mV, low at -0.17 mV), as it did in a 20 ps
+trapezoidal run of that primed deck (high at -0.57 mV, low at -0.15 mV). So the band is the
+circuit's: the comparator with the DAC at its pins repeats to about 0.45 mV there. The sweep keeps the
+priming decision, of the ninth decision's sign, and its first sweep steps at about 0.9 mV. The three
+runs then gave agreement of 0 LSB (signoff sim convert at those crossings), and the next CI run
+passed.
+
 **Reference windows too short.** CKC at the comparator rises 2.43 ns after its nominal edge (all 20
 edges at tt), so a fine window from 2 ns before to 8 ns after left only 3.6 ns of fine steps. The
 windows run from 1 ns before to 10 ns after each edge.
