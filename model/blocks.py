@@ -35,10 +35,10 @@ SWEEP_CYCLE = PERIOD / 2
 SWEEPS = ((4e-3, 8), (12e-3, 12), (24e-3, 12))
 
 # Each measured decision follows a priming decision forced by a step of
-# PRIME_VOLTS on the two references, which moves the pins by about 19 mV. Without
-# it the sweep at ss_1v62_hot_low decided high at -0.76 mV and low at -0.33 mV,
-# at a 1 ns step and with backward Euler alike, because the comparator keeps a
-# memory of its last decision. The priming sign is that of the converter's
+# PRIME_VOLTS on the two references, which moves the pins by about 19 mV, so
+# every measured decision has the same history. Without it the sweep at
+# ss_1v62_hot_low decided high at -0.76 mV and low at -0.33 mV, at a 1 ns step
+# and with backward Euler alike. The priming sign is that of the converter's
 # ninth decision, which precedes the tenth in the conversion.
 PRIME_VOLTS = 20e-3
 PRIME_LEAD = 200e-9                  # pulse starts this long before its edge

@@ -142,8 +142,8 @@ The six levels convert at the typical corner as listed below. The ideal centre i
 The model's threshold is the comparator's flip point with both arrays and their drivers at its pins,
 at the words of each level's tenth decision, so the kickback into the floating top plates is inside
 it. The deck integrates with gear at trtol = 1, steps the pins by about 0.9 mV, and puts a priming
-decision of the ninth decision's sign before each measured one, because the comparator remembers its
-last decision. Its decisions must be monotonic in the sweep, or the run fails. The comparator
+decision of the ninth decision's sign before each measured one, so that every measured decision has
+the same history. Its decisions must be monotonic in the sweep, or the run fails. The comparator
 repeats its decisions to about 0.45 mV at ss_1v62_hot_low, where a 20 ps reference found the same
 mixed band, so the threshold is known to about half a step.
 
