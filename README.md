@@ -29,10 +29,13 @@ corner and the layout of the drawn comparator core.
 
 The table below gives each row of the specification with its worst figure over the locked corners
 (tt, ss_cold, ss_hot, ff_hot), and the architecture's budgets that the sign-off holds. Every figure
-comes from one run, the CI run of commit 7bd3f97 on 2026-12-26 (`.ci/run` on a clean clone with an
-empty HOME, 224 tests passed, SIGNOFF PASS for comparator and namquill and SIGNOFF OPEN for
-crossings). It took 15 min 56 s on 8 cores and 98.6 minutes of CPU (5823.5 s user and 93.6 s
-system, from `/usr/bin/time -v`), against 191 CPU-minutes before. The comparator rows are simulated
+comes from the CI run of commit 7bd3f97 on 2026-12-26 (`.ci/run` on a clean clone with an empty HOME,
+224 tests passed, SIGNOFF PASS for comparator and namquill and SIGNOFF OPEN for crossings), which the
+datasheet and the tables in docs/ name. A second clean-clone run, of commit 452ea31 with ../shared
+copied beside it, printed values.csv identical to it for all three configurations. It took 13 min
+44 s on 8 cores and 92.6 minutes of CPU (91 min 9 s user and 1 min 25 s system, from `time`),
+against 191 CPU-minutes before; the first run took 98.6 CPU-minutes. The commits after 452ea31 change
+comments and documents only. The comparator rows are simulated
 on the drawn core's extracted netlist, and the DAC, switches, drivers and kit gates on their
 schematics with junction areas and estimated wire loads.
 

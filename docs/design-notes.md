@@ -177,8 +177,8 @@ two in series.
 
 **Energy in the limiters' gates.** A transition draws 144 fC from VDD in the unit bench at tt, against
 3 to 46 fC with the limiters shorted. As a ramp node moves, the channel under each long limiter moves
-with it and the gate, tied to a rail, takes the difference. The drivers draw 1.53 uW from VDD at tt
-(convert, -1.425 V), against the architecture's 0.6 uW, and the item stands in the pending list.
+with it and the gate, tied to a rail, takes the difference. The drivers draw 1.52 uW from VDD at tt
+(convert at -1.425 V, schematic, CI run of 7bd3f97), against the architecture's 0.6 uW, and the item stands in the pending list.
 
 **Three-state droop through the pull-down helper.** With its plate at VREF and the driver
 three-state, the plate drooped 4.29 mV in 1 us at ff_1v62_hot_high (unit_drv, limit 0.293 mV). The
