@@ -10,6 +10,8 @@ CELLS        := comparator cdac tgate drv topsw
 NETLISTS     := $(CELLS:%=build/cells/%.spice)
 COSIM        := build/cosim/sar_cosim.so
 RTL          := rtl/sar_cosim.sv rtl/sar_ctrl.sv
+KIT_VERILOG  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+KIT_MODELS   := $(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v
 
 .PHONY: all setup build netlists cosim layout layout-plot check pytest signoff pending demo ron noise-devices mismatch model-spread reference logic flow plots crossings kickback clean
 
@@ -54,8 +56,8 @@ layout-plot: docs/comparator-layout.png
 docs/comparator-layout.png: build/layout/comparator.gds layout/plot_layout.py
 	klayout -zz -r layout/plot_layout.py -rd gds=$< -rd png=$@
 
-$(COSIM): $(RTL) rtl/build_cosim.sh
-	bash rtl/build_cosim.sh $(abspath $(@D)) $(abspath $(RTL))
+$(COSIM): $(RTL) $(KIT_MODELS) rtl/build_cosim.sh
+	bash rtl/build_cosim.sh $(abspath $(@D)) $(KIT_MODELS) $(abspath $(RTL))
 
 # ------------------------------------------------------------------------------
 # Checks
@@ -63,13 +65,17 @@ $(COSIM): $(RTL) rtl/build_cosim.sh
 
 check: pytest signoff pending
 
+# each part prints its wall and CPU time, which the README records
+CPU_TIME     = TIMEFORMAT="cpu time of $(1): %R s wall, %U s user, %S s system"
+
 pytest: build
-	$(PYTHON) -m pytest -q tests
+	@$(call CPU_TIME,pytest); time $(PYTHON) -m pytest -q tests
 
 signoff: build
 	@set -o pipefail; for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue;; esac; \
-	    signoff run $$config 2>&1 | tee build/$$(basename $$config .toml).signoff.log; \
+	    TIMEFORMAT="cpu time of $$config: %R s wall, %U s user, %S s system"; \
+	    time signoff run $$config 2>&1 | tee build/$$(basename $$config .toml).signoff.log; \
 	    tail -n 1 build/$$(basename $$config .toml).signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)\b' || exit 1; \
 	done
 

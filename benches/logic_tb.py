@@ -12,11 +12,15 @@ from xml.etree import ElementTree
 ROOT   = Path(__file__).resolve().parent.parent
 LOGIC  = ROOT / "tests" / "logic"
 RTL    = ROOT / "rtl" / "sar_ctrl.sv"
+KIT    = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
+MODELS = [KIT / "primitives.v", KIT / "sky130_fd_sc_hd.v"]
 MODULE = "sar_ctrl_tb"
 TOP    = "sar_ctrl"
 SEED   = 1
 
-TESTS      = ("test_reset", "test_edge_inputs", "test_random_inputs")
+TESTS      = ("test_reset", "test_edge_inputs", "test_random_inputs", "test_single_request",
+              "test_back_to_back_requests", "test_start_held_high", "test_start_during_conversion",
+              "test_start_at_reset", "test_long_idle")
 RESET_TEST = "test_reset"
 RECORD_ENV = "LOGIC_TB_RECORD"
 
@@ -131,11 +135,18 @@ def simulate(folder):
     sys.path.insert(0, str(LOGIC))
     os.environ[RECORD_ENV] = str(record)
 
+    missing = [str(path) for path in MODELS if not path.is_file()]
+    if missing:
+        raise BenchError(f"kit cell models missing: {missing}")
+
+    # The kit models are libraries (-l), so Icarus elaborates only the clock
+    # gate. The RTL inherits their `timescale 1ns/1ps, which -Wall would note.
+    libraries = [argument for path in MODELS for argument in ("-l", str(path))]
     runner = get_runner("icarus")
     try:
         runner.build(sources=[RTL], hdl_toplevel=TOP, build_dir=folder / "sim_build",
-                     always=True, timescale=("1ns", "1ps"), build_args=["-Wall"],
-                     log_file=folder / "build.log")
+                     always=True, timescale=("1ns", "1ps"), defines={"FUNCTIONAL": "", "UNIT_DELAY": ""},
+                     build_args=["-Wall", "-Wno-timescale", *libraries], log_file=folder / "build.log")
     except (RuntimeError, SystemExit) as error:
         raise BenchError(f"Icarus build failed ({error}); see {folder / 'build.log'}") from None
     try:

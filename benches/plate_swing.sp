@@ -151,15 +151,20 @@ save v(vdd) v(vref) v(vcm) v(ckc) v(xadc.topp) v(xadc.topn)
 + @m.xadc.xtn.xmn.msky130_fd_pr__nfet_01v8_lvt[id]
 + @m.xadc.xtn.xmn.msky130_fd_pr__nfet_01v8_lvt[ibs]
 + @m.xadc.xtn.xmn.msky130_fd_pr__nfet_01v8_lvt[igisl]
-tran 10n 20u
+tran 10n 20.2u
 
 * ---- windows of the two conversions
+* Each excursion window runs on 100 ns past the park edge at 12T, where the
+* drivers go three-state and the input switches close. The first conversion
+* parks with its input moved by 0.95 of full scale since sampling.
 let drive_a  = 2*tclk
 let settle_a = 3*tclk
 let end_a    = 12*tclk
 let drive_b  = 14*tclk
 let settle_b = 15*tclk
 let end_b    = 24*tclk
+let park_a   = 12*tclk+100n
+let park_b   = 24*tclk+100n
 let open_a   = 1.5*tclk+50n
 let open_b   = 13.5*tclk+50n
 let vhalf    = vsupply/2
@@ -173,8 +178,8 @@ foreach plate bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bn9 bn8 bn7 bn6 bn5 bn4 bn
   let side   = (high+low+abs(high-low))/2
   let beyond = (beyond+side+abs(beyond-side))/2
 end
-meas tran bottom_a max beyond from=$&drive_a to=$&end_a
-meas tran bottom_b max beyond from=$&drive_b to=$&end_b
+meas tran bottom_a max beyond from=$&drive_a to=$&park_a
+meas tran bottom_b max beyond from=$&drive_b to=$&park_b
 let excursion_bottom = bottom_a
 if bottom_b > excursion_bottom
   let excursion_bottom = bottom_b
@@ -188,8 +193,8 @@ foreach plate topp topn
   let high = v(xadc.$plate)-v(vdd)
   let low  = -v(xadc.$plate)
   let side = (high+low+abs(high-low))/2
-  meas tran rest_a  max side from=$&settle_a to=$&end_a
-  meas tran rest_b  max side from=$&settle_b to=$&end_b
+  meas tran rest_a  max side from=$&settle_a to=$&park_a
+  meas tran rest_b  max side from=$&settle_b to=$&park_b
   meas tran level_a find v(xadc.$plate) at=$&settle_a
   meas tran level_b find v(xadc.$plate) at=$&settle_b
   meas tran peak_a  max v(xadc.$plate) from=$&drive_a to=$&settle_a

@@ -33,6 +33,20 @@ export FAST_LIB_FILES     = $(cell_libs)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN  = 0.1
 
 # ------------------------------------------------------------------------------
+# Ports and clock tree
+# ------------------------------------------------------------------------------
+
+# Port buffering would put a clkdlybuf4s15_1 on every port, which then toggles
+# with DP and DN. Each output drives one kit buffer over a short wire, so the
+# ports are left unbuffered.
+export DONT_BUFFER_PORTS  = 1
+
+# Left to infer its buffers, CTS takes clkbuf_16 for the root, the leaves and
+# the delay buffers that balance the gated trees. Those trees hold 20 and 10
+# flops, which clkbuf_1 drives with slew to spare at this period.
+export CTS_BUF_LIST       = sky130_fd_sc_hd__clkbuf_1
+
+# ------------------------------------------------------------------------------
 # Floorplan
 # ------------------------------------------------------------------------------
 

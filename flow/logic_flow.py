@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# logic_flow.py   sar_ctrl through ORFS, routed DRC and slack
+# logic_flow.py   sar_ctrl through ORFS, routed DRC, slack and power
 # ==============================================================================
 
 import math
@@ -16,8 +16,27 @@ CONFIG      = ROOT / "flow" / "config.mk"
 SDC         = ROOT / "flow" / "sar_ctrl.sdc"
 RUN_FOLDERS = ("logs", "objects", "reports", "results")
 CORNERS     = ("slow", "fast")
-RC_RULES    = {"slow": "max", "fast": "min"}    # sky130A's calibre-fitted OpenRCX rules
+RC_RULES    = {"slow": "max", "fast": "min", "tt": "nom"}    # sky130A's calibre-fitted OpenRCX rules
 DRC_MARKERS = "final_check"
+
+# Power takes its activity from an Icarus simulation of the routed netlist on
+# the kit's functional models, not from assumed toggle rates.
+TESTBENCH   = ROOT / "flow" / "power_tb.v"
+KIT         = "sky130A/libs.ref/sky130_fd_sc_hd"
+TT_LIBERTY  = f"{KIT}/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
+CELL_MODELS = (f"{KIT}/verilog/primitives.v", f"{KIT}/verilog/sky130_fd_sc_hd.v")
+VCD_SCOPE   = "power_tb/dut"
+SEED        = 1
+CONVERSIONS = 20
+IDLE_CYCLES = 120
+BITS        = 10
+
+# testbench arguments, results presented and comparator evaluations in the window
+ACTIVITIES = {
+    "conversion": ([f"+conversions={CONVERSIONS}"], CONVERSIONS, CONVERSIONS * BITS),
+    "idle":       ([f"+idle_cycles={IDLE_CYCLES}"], 0, 0),
+}
+POWER_GROUPS = ("Sequential", "Combinational", "Clock", "Macro", "Pad", "Total")
 
 
 class FlowError(Exception):
@@ -52,6 +71,63 @@ def worst_slack(log):
             raise FlowError(f"{side} slack is {found[0]}, so nothing was timed")
         slacks[side] = value
     return min(slacks.values())
+
+
+def simulation_summary(log, codes, evaluations):
+    """Checks the testbench's own count of what ran in its dump window."""
+    found = re.findall(r"^power_tb: results (\d+) window_codes (\d+) window_ckc (\d+) "
+                       r"wrong_codes (\d+) unknown_codes (\d+)\s*$", log, re.M)
+    if len(found) != 1:
+        raise FlowError("the gate-level simulation printed no summary, so it did not finish")
+    results, window_codes, window_ckc, wrong, unknown = (int(value) for value in found[0])
+    if wrong or unknown:
+        raise FlowError(f"the routed netlist gave {wrong} wrong and {unknown} unknown codes in {results}")
+    if window_codes != codes or window_ckc != evaluations:
+        raise FlowError(f"the dump window held {window_codes} results and {window_ckc} evaluations, "
+                        f"not {codes} and {evaluations}")
+
+
+def activity_annotation(log):
+    """Pins that took their activity from the VCD, which must be every pin."""
+    annotated = re.findall(r"^Annotated (\d+) pin activities\.\s*$", log, re.M)
+    missing = re.findall(r"^unannotated\s+(\d+)\s*$", log, re.M)
+    if len(annotated) != 1 or len(missing) != 1:
+        raise FlowError("read_vcd reported no annotation")
+    if int(annotated[0]) == 0:
+        raise FlowError("read_vcd annotated no pin, so the scope missed the design")
+    if int(missing[0]):
+        raise FlowError(f"{missing[0]} pins have no activity from the simulation")
+    return int(annotated[0])
+
+
+def power_split(log):
+    """Internal, switching, leakage and total power in W, and the clock network's total."""
+    headers = len(re.findall(r"^Group\s+Internal\s+Switching\s+Leakage\s+Total\s*$", log, re.M))
+    if headers != 1:
+        raise FlowError(f"expected one power report, found {headers}")
+    rows = {}
+    for group in POWER_GROUPS:
+        found = re.findall(rf"^{group}\s+(.*)$", log, re.M)
+        if len(found) != 1:
+            raise FlowError(f"expected one '{group}' row in the power report, found {len(found)}")
+        fields = found[0].split()
+        if len(fields) != 5 or not fields[4].endswith("%"):
+            raise FlowError(f"unreadable '{group}' row in the power report: {found[0]}")
+        try:
+            values = [float(field) for field in fields[:4]]
+        except ValueError:
+            raise FlowError(f"unreadable '{group}' row in the power report: {found[0]}") from None
+        if not all(math.isfinite(value) and value >= 0 for value in values):
+            raise FlowError(f"'{group}' row in the power report holds {found[0]}")
+        rows[group] = values
+
+    internal, switching, leakage, total = rows["Total"]
+    if total <= 0:
+        raise FlowError("the power report gives no power")
+    if abs(internal + switching + leakage - total) > 1e-3 * total:
+        raise FlowError("the power report's parts do not add up to its total")
+    return {"internal": internal, "switching": switching, "leakage": leakage,
+            "total": total, "clock": rows["Clock"][3]}
 
 
 # ------------------------------------------------------------------------------
@@ -91,6 +167,22 @@ report_worst_slack -max -digits 4
 report_worst_slack -min -digits 4
 """
 
+POWER_SCRIPT = """\
+read_db {odb}
+read_liberty {liberty}
+read_sdc {sdc}
+set_propagated_clock [all_clocks]
+
+define_process_corner -ext_model_index 0 tt
+extract_parasitics -ext_model_file {rules}
+write_spef {spef}
+read_spef {spef}
+
+read_vcd -scope {scope} {vcd}
+report_activity_annotation
+report_power -digits 4
+"""
+
 
 def openroad(work, name, script, outputs):
     tcl = work / f"{name}.tcl"
@@ -113,7 +205,7 @@ def need(path):
 
 
 # ------------------------------------------------------------------------------
-# Flow
+# ORFS
 # ------------------------------------------------------------------------------
 
 def make(work, targets, log):
@@ -141,6 +233,52 @@ def settings(work, names):
     return values
 
 
+# ------------------------------------------------------------------------------
+# Activity and power
+# ------------------------------------------------------------------------------
+
+def compile_testbench(work, netlist, kit):
+    binary = work / "power_tb.vvp"
+    binary.unlink(missing_ok=True)
+    libraries = [argument for model in CELL_MODELS for argument in ("-l", str(need(kit / model)))]
+    command = ["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-DFUNCTIONAL", "-DUNIT_DELAY=",
+               "-s", "power_tb", "-o", str(binary), str(need(TESTBENCH)), str(netlist), *libraries]
+    log = work / "power_tb_build.log"
+    with open(log, "w") as out:
+        result = subprocess.run(command, cwd=work, stdout=out, stderr=subprocess.STDOUT)
+    if result.returncode:
+        raise FlowError(f"Icarus could not build the testbench, see {log}")
+    return need(binary)
+
+
+def simulate(work, binary, name, arguments, codes, evaluations):
+    folder = work / f"sim_{name}"
+    shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir()
+    log = folder / "simulation.log"
+    with open(log, "w") as out:
+        result = subprocess.run(["vvp", "-n", str(binary), f"+seed={SEED}", *arguments],
+                                cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+    if result.returncode:
+        raise FlowError(f"the {name} simulation stopped, see {log}")
+    simulation_summary(log.read_text(), codes, evaluations)
+    return need(folder / "power_tb.vcd")
+
+
+def power(work, name, odb, vcd, kit, rules):
+    spef = work / f"sar_ctrl_tt_{name}.spef"
+    log = openroad(work, f"power_{name}", POWER_SCRIPT.format(
+        odb=odb, liberty=need(kit / TT_LIBERTY), sdc=need(SDC),
+        rules=need(rules / f"rules.openrcx.sky130A.{RC_RULES['tt']}.calibre"), spef=spef,
+        scope=VCD_SCOPE, vcd=vcd), [spef])
+    activity_annotation(log)
+    return power_split(log)
+
+
+# ------------------------------------------------------------------------------
+# Flow
+# ------------------------------------------------------------------------------
+
 def run(work):
     for folder in RUN_FOLDERS:
         shutil.rmtree(work / folder, ignore_errors=True)
@@ -150,7 +288,8 @@ def run(work):
     results = Path(found["RESULTS_DIR"])
     odb = need(results / "6_final.odb")
     need(results / "6_final.gds")
-    rules = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A" / "libs.tech" / "openlane"
+    kit = Path(os.environ.get("PDK_ROOT", "/nonexistent"))
+    rules = kit / "sky130A" / "libs.tech" / "openlane"
 
     report = work / "route_drc.rpt"
     log = openroad(work, "route_drc", DRC_SCRIPT.format(odb=odb, report=report, markers=DRC_MARKERS),
@@ -168,20 +307,43 @@ def run(work):
             rules=need(rules / f"rules.openrcx.sky130A.{RC_RULES[corner]}.calibre"), spef=spef),
             [spef])
         slacks[corner] = worst_slack(log)
-    return violations, slacks
+
+    binary = compile_testbench(work, need(results / "6_final.v"), kit)
+    powers = {}
+    for name, (arguments, codes, evaluations) in ACTIVITIES.items():
+        vcd = simulate(work, binary, name, arguments, codes, evaluations)
+        powers[name] = power(work, name, odb, vcd, kit, rules)
+    return violations, slacks, powers
 
 
 def main():
     work = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "flow").resolve()
     work.mkdir(parents=True, exist_ok=True)
     try:
-        violations, slacks = run(work)
+        violations, slacks, powers = run(work)
     except (FlowError, OSError) as error:
         print(f"logic_flow: {error}", file=sys.stderr)
         return 1
+
+    conversion = powers["conversion"]
+    idle = powers["idle"]
     print(f"route_violations = {violations}")
     for corner in CORNERS:
         print(f"slack_{corner}_ns = {slacks[corner]:.4f}")
+
+    # Nets driven by the input ports, clk among them, are charged from outside
+    # the block, so report_power leaves their switching out.
+    print(f"Power at the tt Liberty with a nominal extraction, from the activity of a gate-level "
+          f"Icarus simulation of 6_final.v with the kit's functional models: {CONVERSIONS} "
+          f"back-to-back conversions at 1.2 MHz with start held high, and {IDLE_CYCLES} idle clock "
+          f"cycles with start low after one conversion, comparator decisions drawn from seed {SEED}.")
+    print(f"power_uw = {conversion['total'] * 1e6:.4f}")
+    for part in ("internal", "switching", "clock"):
+        print(f"power_{part}_uw = {conversion[part] * 1e6:.4f}")
+    print(f"power_leakage_nw = {conversion['leakage'] * 1e9:.4f}")
+    print(f"idle_power_nw = {idle['total'] * 1e9:.3f}")
+    for part in ("internal", "switching", "leakage", "clock"):
+        print(f"idle_{part}_nw = {idle[part] * 1e9:.3f}")
     return 0
 
 

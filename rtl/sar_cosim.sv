@@ -7,7 +7,7 @@
 // corrupts bits 31 to 33 of a single 34-bit vector. Both halves keep the same
 // width because Verilator orders ports by storage width before declaration.
 module sar_cosim (
-    input  logic [2:0]  pins_in,        // clk rst_n cmp
+    input  logic [3:0]  pins_in,        // clk rst_n start cmp
     output logic [16:0] pins_out_high,  // smp smpt ckc dp[9:0] dn[9:6]
     output logic [16:0] pins_out_low    // dn[5:0] data[9:0] valid
 );
@@ -21,8 +21,9 @@ module sar_cosim (
     logic       valid;
 
     sar_ctrl controller (
-        .clk   (pins_in[2]),
-        .rst_n (pins_in[1]),
+        .clk   (pins_in[3]),
+        .rst_n (pins_in[2]),
+        .start (pins_in[1]),
         .cmp   (pins_in[0]),
         .smp   (smp),
         .smpt  (smpt),

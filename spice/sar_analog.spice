@@ -24,25 +24,25 @@ XSP2 VDD VSS VINP BP2 SMP tgate
 XSP1 VDD VSS VINP BP1 SMP tgate
 XSP0 VDD VSS VINP BP0 SMP tgate
 
-* bottom-plate drivers, three-state while sampling
+* bottom-plate drivers, three-state while sampling, from SMP delayed
 * B9, B8 and B7 carry 64 units a driver, so every driver's helper moves its
 * plate at about the same rate and a held group's output pair holds at most 64
 * units. With one driver each, B9 was dragged through the floating top plate and
 * lifted it 0.37 V above VDD at ss_hot.
-XDP9A VDD VSS VREF DP9 SMP BP9 drv
-XDP9B VDD VSS VREF DP9 SMP BP9 drv
-XDP9C VDD VSS VREF DP9 SMP BP9 drv
-XDP9D VDD VSS VREF DP9 SMP BP9 drv
-XDP8A VDD VSS VREF DP8 SMP BP8 drv
-XDP8B VDD VSS VREF DP8 SMP BP8 drv
-XDP7 VDD VSS VREF DP7 SMP BP7 drv
-XDP6 VDD VSS VREF DP6 SMP BP6 drv
-XDP5 VDD VSS VREF DP5 SMP BP5 drv
-XDP4 VDD VSS VREF DP4 SMP BP4 drv
-XDP3 VDD VSS VREF DP3 SMP BP3 drv
-XDP2 VDD VSS VREF DP2 SMP BP2 drv
-XDP1 VDD VSS VREF DP1 SMP BP1 drv
-XDP0 VDD VSS VREF DP0 SMP BP0 drv
+XDP9A VDD VSS VREF DP9 ZP BP9 drv
+XDP9B VDD VSS VREF DP9 ZP BP9 drv
+XDP9C VDD VSS VREF DP9 ZP BP9 drv
+XDP9D VDD VSS VREF DP9 ZP BP9 drv
+XDP8A VDD VSS VREF DP8 ZP BP8 drv
+XDP8B VDD VSS VREF DP8 ZP BP8 drv
+XDP7 VDD VSS VREF DP7 ZP BP7 drv
+XDP6 VDD VSS VREF DP6 ZP BP6 drv
+XDP5 VDD VSS VREF DP5 ZP BP5 drv
+XDP4 VDD VSS VREF DP4 ZP BP4 drv
+XDP3 VDD VSS VREF DP3 ZP BP3 drv
+XDP2 VDD VSS VREF DP2 ZP BP2 drv
+XDP1 VDD VSS VREF DP1 ZP BP1 drv
+XDP0 VDD VSS VREF DP0 ZP BP0 drv
 
 * top-plate reset to VCM
 XTP VDD VSS VCM TOPP SMPT topsw
@@ -64,25 +64,34 @@ XSN2 VDD VSS VINN BN2 SMP tgate
 XSN1 VDD VSS VINN BN1 SMP tgate
 XSN0 VDD VSS VINN BN0 SMP tgate
 
-* bottom-plate drivers, three-state while sampling
+* bottom-plate drivers, three-state while sampling, from SMP delayed
 * counts as in the P array
-XDN9A VDD VSS VREF DN9 SMP BN9 drv
-XDN9B VDD VSS VREF DN9 SMP BN9 drv
-XDN9C VDD VSS VREF DN9 SMP BN9 drv
-XDN9D VDD VSS VREF DN9 SMP BN9 drv
-XDN8A VDD VSS VREF DN8 SMP BN8 drv
-XDN8B VDD VSS VREF DN8 SMP BN8 drv
-XDN7 VDD VSS VREF DN7 SMP BN7 drv
-XDN6 VDD VSS VREF DN6 SMP BN6 drv
-XDN5 VDD VSS VREF DN5 SMP BN5 drv
-XDN4 VDD VSS VREF DN4 SMP BN4 drv
-XDN3 VDD VSS VREF DN3 SMP BN3 drv
-XDN2 VDD VSS VREF DN2 SMP BN2 drv
-XDN1 VDD VSS VREF DN1 SMP BN1 drv
-XDN0 VDD VSS VREF DN0 SMP BN0 drv
+XDN9A VDD VSS VREF DN9 ZN BN9 drv
+XDN9B VDD VSS VREF DN9 ZN BN9 drv
+XDN9C VDD VSS VREF DN9 ZN BN9 drv
+XDN9D VDD VSS VREF DN9 ZN BN9 drv
+XDN8A VDD VSS VREF DN8 ZN BN8 drv
+XDN8B VDD VSS VREF DN8 ZN BN8 drv
+XDN7 VDD VSS VREF DN7 ZN BN7 drv
+XDN6 VDD VSS VREF DN6 ZN BN6 drv
+XDN5 VDD VSS VREF DN5 ZN BN5 drv
+XDN4 VDD VSS VREF DN4 ZN BN4 drv
+XDN3 VDD VSS VREF DN3 ZN BN3 drv
+XDN2 VDD VSS VREF DN2 ZN BN2 drv
+XDN1 VDD VSS VREF DN1 ZN BN1 drv
+XDN0 VDD VSS VREF DN0 ZN BN0 drv
 
 * top-plate reset to VCM
 XTN VDD VSS VCM TOPN SMPT topsw
+
+* ---- Driver release ----------------------------------------------------------
+
+* The drivers take SMP through a kit buffer, so they release the plates only
+* after the input switches hold them and engage only after the switches open.
+* With SMP on every driver directly, the drivers released first, and a held
+* plate was lifted through the top plate 187 mV above VREF at ss_cold.
+XBZP SMP VSS VSS VDD VDD ZP sky130_fd_sc_hd__buf_2
+XBZN SMP VSS VSS VDD VDD ZN sky130_fd_sc_hd__buf_2
 
 * ---- Comparator ----------------------------------------------------------------
 
@@ -120,7 +129,9 @@ CWBN0 BN0 VSS 3f
 CWTOPP TOPP VSS 5f
 CWTOPN TOPN VSS 5f
 * control nets from the logic buffers
-CWSMP SMP VSS 70f
+CWSMP SMP VSS 40f
+CWZP ZP VSS 20f
+CWZN ZN VSS 20f
 CWSMPT SMPT VSS 15f
 CWCKC CKC VSS 10f
 CWDP9 DP9 VSS 8f

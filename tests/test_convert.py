@@ -148,6 +148,13 @@ def test_deck_feeds_the_drivers_and_averages_them():
     assert ".meas tran i_vdd_drv avg i(vvdd_drv) from=1.08333" in text
 
 
+def test_deck_requests_conversions_back_to_back():
+    text = convert.deck("header.spice", "cells.spice", 0.285)
+    assert "vstart start_src 0 {vdd}" in text
+    assert "abridge_in [clk rst_n start cmp_logic] [d_clk d_rst_n d_start d_cmp] bridge_in" in text
+    assert "acontrol [d_clk d_rst_n d_start d_cmp] [d_smp " in text
+
+
 # ---- integration and the decision reference ------------------------------------
 
 def test_sign_off_deck_integrates_with_gear():

@@ -15,14 +15,18 @@ ROOT     = Path(__file__).resolve().parents[1]
 LIBRARY  = ROOT / "build" / "cosim" / "sar_cosim.so"
 DECK     = ROOT / "tests" / "cases" / "cosim_ctrl.cir"
 RTL      = [ROOT / "rtl" / "sar_ctrl.sv", ROOT / "rtl" / "sar_cosim.sv"]
+KIT      = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
+MODELS   = [KIT / "primitives.v", KIT / "sky130_fd_sc_hd.v"]
 
 PERIOD    = 1 / 1.2e6
 START     = 1.001e-6       # first rising clock edge at 0.9 V, start of cycle 0
-STOP      = 22.4e-6        # the deck's .tran stop time
+STOP      = 36e-6          # the deck's .tran stop time
 THRESHOLD = 0.9
 LAG_MAX   = 5e-9           # bridge and model delays, clock edge to output edge
 CMP_LAG   = 20e-9          # comparator stand-in answers after CKC rises
-CODES     = (715, 308)     # 1011001011 and its complement, so every data bit moves
+CODES     = (715, 308, 563)  # 1011001011, its complement so every data bit moves, 1000110011
+STARTS    = (0, 12, 28)      # cycle 0 of each conversion in T from START, the deck's start source
+IDLE      = (25.25, 28)      # idle after the second conversion's data cycle, in T from START
 FIRST_DP  = 0b10_0000_0000
 
 OUTPUTS = (["smp", "smpt", "ckc"]
@@ -37,7 +41,7 @@ OUTPUTS = (["smp", "smpt", "ckc"]
 # ------------------------------------------------------------------------------
 
 def conversion_start(index):
-    return START + 12 * index * PERIOD
+    return START + STARTS[index] * PERIOD
 
 
 def trial_dp(code, decisions):
@@ -58,20 +62,18 @@ def dn_for(dp):
 def expected_edges():
     """Section-3 edges of smp, smpt, ckc and valid in cycle units from START."""
     edges = {"smp": [], "smpt": [], "ckc": [], "valid": []}
-    for index in range(3):
-        base = 12 * index
-        if index > 0:
-            edges["smp"].append((base, "rise"))
-            edges["smpt"].append((base, "rise"))
-            edges["valid"].append((base, "rise"))
-            edges["valid"].append((base + 1, "fall"))
+    for base in STARTS:
         edges["smpt"].append((base + 1.5, "fall"))
         edges["smp"].append((base + 2, "fall"))
         for cycle in range(2, 12):
             edges["ckc"].append((base + cycle + 0.5, "rise"))
             edges["ckc"].append((base + cycle + 1, "fall"))
+        edges["smp"].append((base + 12, "rise"))
+        edges["smpt"].append((base + 12, "rise"))
+        edges["valid"].append((base + 12, "rise"))
+        edges["valid"].append((base + 13, "fall"))
     last = (STOP - START) / PERIOD - 0.1
-    return {name: [edge for edge in found if edge[0] < last]
+    return {name: sorted(edge for edge in found if edge[0] < last)
             for name, found in edges.items()}
 
 
@@ -130,8 +132,14 @@ def test_icarus_compiles(tmp_path):
     iverilog = shutil.which("iverilog")
     if iverilog is None:
         pytest.fail("iverilog not found")
+    missing = [str(path) for path in MODELS if not path.is_file()]
+    assert not missing, f"kit models missing: {missing}"
+
+    # The sources take the kit models' `timescale 1ns/1ps on purpose, so
+    # Icarus's note that they inherit it is off.
     result = subprocess.run(
-        [iverilog, "-g2012", "-Wall", "-o", str(tmp_path / "sar.vvp"), *map(str, RTL)],
+        [iverilog, "-g2012", "-Wall", "-Wno-timescale", "-DFUNCTIONAL", "-DUNIT_DELAY=",
+         "-o", str(tmp_path / "sar.vvp"), *(f"-l{path}" for path in MODELS), *map(str, RTL)],
         capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
     assert "warning" not in (result.stdout + result.stderr).lower(), result.stderr
@@ -207,17 +215,44 @@ def test_trial_words(waves, index):
             f"code {code} cycle {cycle}: dn {waves.word('dn', when):010b}"
 
 
-def test_dac_word_held_in_cycle_zero(waves):
-    when = conversion_start(1) + 0.25 * PERIOD
-    assert waves.word("dp", when) == trial_dp(CODES[0], 9)
+@pytest.mark.parametrize("index", range(1, len(CODES)))
+def test_dac_word_held_in_cycle_zero(waves, index):
+    when = conversion_start(index) + 0.25 * PERIOD
+    assert waves.word("dp", when) == trial_dp(CODES[index - 1], 9)
 
 
 @pytest.mark.parametrize("index", range(len(CODES)))
 def test_result(waves, index):
     code = CODES[index]
-    end = conversion_start(index + 1)
+    end = conversion_start(index) + 12 * PERIOD
     assert waves.word("data", end - 0.25 * PERIOD) == (CODES[index - 1] if index else 0)
     assert waves.bit("valid", end + 0.25 * PERIOD) == 1
     assert waves.word("data", end + 0.25 * PERIOD) == code, \
         f"data {waves.word('data', end + 0.25 * PERIOD):010b}, expected {code:010b}"
     assert waves.word("data", end + 1.25 * PERIOD) == code
+
+
+# ------------------------------------------------------------------------------
+# Idle between requests
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("cycles", [np.arange(IDLE[0], IDLE[1], 0.25),
+                                    np.arange(STARTS[2] + 13.25, (STOP - START) / PERIOD - 0.1, 0.25)],
+                         ids=["before request", "after request"])
+def test_idle_parks_core(waves, cycles):
+    finished = max(index for index, base in enumerate(STARTS) if base + 12 <= cycles[0])
+    for when in START + cycles * PERIOD:
+        where = f"{(when - START) / PERIOD:.2f} T"
+        assert (waves.bit("smp", when), waves.bit("smpt", when)) == (1, 1), where
+        assert (waves.bit("ckc", when), waves.bit("valid", when)) == (0, 0), where
+        assert waves.word("dp", when) == trial_dp(CODES[finished], 9), where
+        assert waves.word("dn", when) == dn_for(trial_dp(CODES[finished], 9)), where
+        assert waves.word("data", when) == CODES[finished], where
+
+
+def test_words_still_while_idle(waves):
+    """No dp, dn or data bit moves from the second result to the third conversion's cycle 1."""
+    window = (START + (STARTS[1] + 12) * PERIOD + LAG_MAX, START + (STARTS[2] + 1) * PERIOD)
+    for name in OUTPUTS[3:-1]:
+        moved = [when for when, _ in waves.edges(name) if window[0] < when < window[1]]
+        assert not moved, f"{name} moved at {[round((when - START) / PERIOD, 3) for when in moved]} T"

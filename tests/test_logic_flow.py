@@ -77,6 +77,85 @@ def test_repeated_slack_line_fails():
         logic_flow.worst_slack(log)
 
 
+# ---- gate-level simulation -------------------------------------------------------
+
+def test_simulation_of_twenty_conversions_accepted():
+    logic_flow.simulation_summary(case("logic_flow_sim_conversion.log"), 20, 200)
+
+
+def test_wrong_code_fails():
+    log = case("logic_flow_sim_conversion.log").replace("wrong_codes 0", "wrong_codes 1")
+    with pytest.raises(logic_flow.FlowError, match="1 wrong"):
+        logic_flow.simulation_summary(log, 20, 200)
+
+
+def test_short_window_fails():
+    with pytest.raises(logic_flow.FlowError, match="not 21 and 210"):
+        logic_flow.simulation_summary(case("logic_flow_sim_conversion.log"), 21, 210)
+
+
+def test_unfinished_simulation_fails():
+    log = case("logic_flow_sim_conversion.log").splitlines()[0]
+    with pytest.raises(logic_flow.FlowError, match="no summary"):
+        logic_flow.simulation_summary(log, 20, 200)
+
+
+# ---- power ---------------------------------------------------------------------
+
+def test_conversion_power_read():
+    power = logic_flow.power_split(case("logic_flow_power_conversion.log"))
+    assert power["total"] == pytest.approx(2.4640e-6)
+    assert power["internal"] == pytest.approx(1.4602e-6)
+    assert power["switching"] == pytest.approx(1.0031e-6)
+    assert power["leakage"] == pytest.approx(7.2237e-10)
+    assert power["clock"] == pytest.approx(8.1877e-7)
+
+
+def test_idle_power_without_switching_read():
+    power = logic_flow.power_split(case("logic_flow_power_idle.log"))
+    assert power["total"] == pytest.approx(3.1594e-8)
+    assert power["switching"] == 0
+
+
+def test_missing_power_report_fails():
+    with pytest.raises(logic_flow.FlowError, match="found 0"):
+        logic_flow.power_split(case("logic_flow_power_missing.log"))
+
+
+def test_garbled_power_report_fails():
+    with pytest.raises(logic_flow.FlowError, match="unreadable 'Total'"):
+        logic_flow.power_split(case("logic_flow_power_garbled.log"))
+
+
+def test_parts_not_adding_up_fail():
+    log = case("logic_flow_power_conversion.log").replace("2.4640e-06 100.0%", "3.4640e-06 100.0%")
+    with pytest.raises(logic_flow.FlowError, match="add up"):
+        logic_flow.power_split(log)
+
+
+def test_zero_power_fails():
+    log = case("logic_flow_power_idle.log").replace(
+        "Total                3.0882e-08 0.0000e+00 7.1123e-10 3.1594e-08 100.0%",
+        "Total                0.0000e+00 0.0000e+00 0.0000e+00 0.0000e+00 100.0%")
+    with pytest.raises(logic_flow.FlowError, match="no power"):
+        logic_flow.power_split(log)
+
+
+def test_every_pin_annotated():
+    assert logic_flow.activity_annotation(case("logic_flow_power_conversion.log")) == 563
+
+
+def test_missed_scope_fails():
+    with pytest.raises(logic_flow.FlowError, match="scope missed"):
+        logic_flow.activity_annotation(case("logic_flow_power_unannotated.log"))
+
+
+def test_pins_without_activity_fail():
+    log = case("logic_flow_power_conversion.log").replace("unannotated     0", "unannotated     4")
+    with pytest.raises(logic_flow.FlowError, match="4 pins"):
+        logic_flow.activity_annotation(log)
+
+
 # ---- whole script --------------------------------------------------------------
 
 def test_missing_flow_gives_no_figures(tmp_path, monkeypatch, capsys):

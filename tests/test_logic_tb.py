@@ -22,16 +22,22 @@ def record(name):
     return logic_tb.read_record(CASES / f"logic_checks_{name}.json")
 
 
+def test_cases_list_every_test():
+    for name in ("start_pass", "start_fail"):
+        assert tuple(outcomes(name)) == logic_tb.TESTS
+        assert tuple(record(name)) == logic_tb.TESTS
+
+
 # ---- known counts --------------------------------------------------------------
 
 def test_passing_run_counts_nothing():
-    assert logic_tb.tally(outcomes("pass"), record("pass")) == (0, 0)
+    assert logic_tb.tally(outcomes("start_pass"), record("start_pass")) == (0, 0)
 
 
 def test_failed_checks_add_up_over_tests():
-    assert outcomes("fail") == {"test_reset": "failed", "test_edge_inputs": "failed",
-                                "test_random_inputs": "passed"}
-    assert logic_tb.tally(outcomes("fail"), record("fail")) == (10, 2)
+    failed = {"test_reset", "test_edge_inputs", "test_start_during_conversion"}
+    assert outcomes("start_fail") == {test: "failed" if test in failed else "passed" for test in logic_tb.TESTS}
+    assert logic_tb.tally(outcomes("start_fail"), record("start_fail")) == (15, 2)
 
 
 # ---- unreadable or missing files -----------------------------------------------
@@ -69,59 +75,59 @@ def test_no_test_fails(tmp_path):
     path = tmp_path / "results.xml"
     path.write_text('<testsuites name="cocotb tests"><testsuite name="sar_ctrl_tb" tests="0" /></testsuites>\n')
     with pytest.raises(logic_tb.BenchError, match="no test ran"):
-        logic_tb.tally(logic_tb.read_results(path), record("pass"))
+        logic_tb.tally(logic_tb.read_results(path), record("start_pass"))
 
 
 def test_missing_test_fails():
-    found = outcomes("pass")
+    found = outcomes("start_pass")
     del found["test_reset"]
     with pytest.raises(logic_tb.BenchError, match="missing"):
-        logic_tb.tally(found, record("pass"))
+        logic_tb.tally(found, record("start_pass"))
 
 
 def test_skipped_test_fails():
-    found = outcomes("pass")
+    found = outcomes("start_pass")
     found["test_random_inputs"] = "skipped"
     with pytest.raises(logic_tb.BenchError, match="skipped"):
-        logic_tb.tally(found, record("pass"))
+        logic_tb.tally(found, record("start_pass"))
 
 
 def test_failure_without_failed_check_is_a_crash():
-    found = outcomes("pass")
+    found = outcomes("start_pass")
     found["test_edge_inputs"] = "failed"
     with pytest.raises(logic_tb.BenchError, match="crashed"):
-        logic_tb.tally(found, record("pass"))
+        logic_tb.tally(found, record("start_pass"))
 
 
 def test_test_without_record_is_a_crash():
-    checks = record("pass")
+    checks = record("start_pass")
     del checks["test_random_inputs"]
     with pytest.raises(logic_tb.BenchError, match="crashed"):
-        logic_tb.tally(outcomes("pass"), checks)
+        logic_tb.tally(outcomes("start_pass"), checks)
 
 
 def test_pass_with_failed_checks_fails():
     with pytest.raises(logic_tb.BenchError, match="passed with"):
-        logic_tb.tally(outcomes("pass"), record("fail"))
+        logic_tb.tally(outcomes("start_pass"), record("start_fail"))
 
 
 @pytest.mark.parametrize("value", [True, -1, 1.5, "3", None])
 def test_count_that_is_no_count_fails(value):
-    checks = record("pass")
+    checks = record("start_pass")
     checks["test_edge_inputs"]["failures"] = value
     with pytest.raises(logic_tb.BenchError, match="not a count"):
-        logic_tb.tally(outcomes("pass"), checks)
+        logic_tb.tally(outcomes("start_pass"), checks)
 
 
 def test_missing_unknown_bits_fails():
-    checks = record("pass")
+    checks = record("start_pass")
     del checks["test_reset"]["unknown_bits"]
     with pytest.raises(logic_tb.BenchError, match="unknown_bits"):
-        logic_tb.tally(outcomes("pass"), checks)
+        logic_tb.tally(outcomes("start_pass"), checks)
 
 
 def test_zero_checks_fails():
-    checks = record("pass")
+    checks = record("start_pass")
     checks["test_reset"]["checks"] = 0
     with pytest.raises(logic_tb.BenchError, match="no check"):
-        logic_tb.tally(outcomes("pass"), checks)
+        logic_tb.tally(outcomes("start_pass"), checks)

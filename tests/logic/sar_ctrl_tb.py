@@ -21,6 +21,8 @@ HALF_PS      = PERIOD_PS // 2
 QUARTER_PS   = HALF_PS // 2
 CMP_DELAY_PS = 3_000
 RELEASE_PS   = 1
+EARLY_PS     = 1_000                 # start changes after a rising edge, as from a flop
+LATE_PS      = HALF_PS + QUARTER_PS // 2   # or in the clock-low phase before the next
 
 SEED          = 1
 RANDOM_INPUTS = 200
@@ -28,7 +30,6 @@ REPORTED      = 20
 RECORD_ENV    = "LOGIC_TB_RECORD"
 
 OUTPUTS = {"smp": 1, "smpt": 1, "ckc": 1, "dp": 10, "dn": 10, "data": 10, "valid": 1}
-WORDS   = ("dp", "dn", "data")
 RESET   = {"smp": 1, "smpt": 1, "ckc": 0, "valid": 0,
            "dp": model.RESET_WORD, "dn": model.dn_for(model.RESET_WORD), "data": 0}
 
@@ -177,12 +178,13 @@ class OutputLog:
 # ------------------------------------------------------------------------------
 
 class Bench:
-    def __init__(self, dut, checks):
+    def __init__(self, dut, checks, start=1):
         self.dut = dut
         self.checks = checks
         self.scan_unknown = False
         self.pending_decision = None
         dut.rst_n.value = 0
+        dut.start.value = start
         self.comparator = Comparator(dut)
         self.log = OutputLog(dut)
         Clock(dut.clk, PERIOD_PS, "ps").start(start_high=False)
@@ -199,12 +201,17 @@ class Bench:
             self.checks.unknown |= found
             self.checks.check(not found, f"{when}: {', '.join(sorted(found))} unknown")
 
-    async def release_reset(self):
-        """Releases rst_n in the middle of a clock-low phase and returns at the next rising edge."""
+    async def release_reset(self, start=None):
+        """Releases rst_n in the middle of a clock-low phase and returns at the next rising edge.
+
+        start, if given, is set together with rst_n.
+        """
         await FallingEdge(self.dut.clk)
         await Timer(QUARTER_PS, "ps")
         self.check_reset_values("during reset")
         self.dut.rst_n.value = 1
+        if start is not None:
+            self.dut.start.value = start
         await Timer(RELEASE_PS, "ps")
         if self.scan_unknown:
             self.scan("just after reset release")
@@ -213,22 +220,39 @@ class Bench:
         self.pending_decision = None
         await RisingEdge(self.dut.clk)
 
-    async def start(self, cycles=2):
+    async def reset(self, start=None, during=None, cycles=2):
+        """Holds reset over a number of rising edges, then releases it as above.
+
+        during, if given, is start's level while reset is held.
+        """
+        self.dut.rst_n.value = 0
+        if during is not None:
+            self.dut.start.value = during
         for _ in range(cycles):
             await RisingEdge(self.dut.clk)
-        await self.release_reset()
+        await self.release_reset(start)
 
-    # ---- one conversion, half cycle by half cycle ---------------------------
+    # ---- start at each rising edge ----------------------------------------
 
-    async def run(self, conversion, label, before, cycles=model.CYCLES):
-        """Checks a conversion from its 0T, the rising edge that the caller has just awaited."""
+    async def drive_start(self, requests, delay):
+        """Sets start for each following rising edge, delay after the one before."""
+        for level in requests:
+            await Timer(delay, "ps")
+            self.dut.start.value = level
+            await RisingEdge(self.dut.clk)
+
+    # ---- one conversion or idle spell, half cycle by half cycle -------------
+
+    async def run(self, segment, label, before):
+        """Checks a segment from its first rising edge, which the caller has just awaited."""
         start = now_ps()
-        self.comparator.vin = conversion.vin
-        steps = list(conversion.expected())[: 2 * cycles]
+        if isinstance(segment, model.Conversion):
+            self.comparator.vin = segment.vin
+        steps = list(segment.expected())
 
         for index, step in enumerate(steps):
             await wait_until(start + index * HALF_PS + QUARTER_PS)
-            self.check_step(conversion, step, f"{label} cycle {step.cycle}.{5 * step.half}")
+            self.check_step(segment, step, f"{label} cycle {step.cycle}.{5 * step.half}")
 
         await RisingEdge(self.dut.clk)
         events = self.log.take(start, start + len(steps) * HALF_PS)
@@ -237,9 +261,9 @@ class Bench:
                 found = unknown_bits(name, bits)
                 self.checks.unknown |= found
                 self.checks.check(not found, f"{label}: {name} went to {bits} at {moment - start} ps")
-        self.check_edges(conversion, label, before, start, events, len(steps))
+        self.check_changes(segment, label, before, start, events)
 
-    def check_step(self, conversion, step, where):
+    def check_step(self, segment, step, where):
         dut, check = self.dut, self.checks.check
         if self.scan_unknown:
             self.scan(where)
@@ -267,46 +291,64 @@ class Bench:
             self.pending_decision = None
         if step.levels["ckc"] and cmp is not None:
             name = "data" if step.cycle == model.LAST_CYCLE else "dp"
-            self.pending_decision = (conversion.tested_bit(step.cycle), bool(cmp), name)
+            self.pending_decision = (segment.tested_bit(step.cycle), bool(cmp), name)
 
-    def check_edges(self, conversion, label, before, start, events, halves):
-        expected = [edge for edge in conversion.edges(before) if edge[0] < halves]
-        for name in model.PHASES:
-            wanted = [(index * HALF_PS, level) for index, phase, level in expected if phase == name]
-            found = [(moment - start, bits == "1") for moment, phase, bits in events if phase == name]
+    def check_changes(self, segment, label, before, start, events):
+        """Every change of every output at the model's half cycle and to its value."""
+        expected = segment.changes(before)
+        for name in model.PHASES + model.WORDS:
+            wanted = [(index * HALF_PS, value) for index, output, value in expected if output == name]
+            found = [(moment - start, self.level(name, bits)) for moment, output, bits in events if output == name]
             self.checks.check(found == wanted,
-                              f"{label}: {name} edges at {self.describe(found)}, "
+                              f"{label}: {name} changes at {self.describe(found)}, "
                               f"model {self.describe(wanted)} (in T from 0T)")
-        for name in WORDS:
-            off_edge = [moment - start for moment, word, _ in events
-                        if word == name and (moment - start) % PERIOD_PS]
-            self.checks.check(not off_edge, f"{label}: {name} changes off a rising clock edge, "
-                                            f"at {[offset / PERIOD_PS for offset in off_edge]} T")
 
     @staticmethod
-    def describe(edges):
-        return [(round(offset / PERIOD_PS, 3), "rise" if level else "fall") for offset, level in edges]
+    def level(name, bits):
+        if set(bits) - {"0", "1"}:
+            return bits
+        return int(bits, 2) if name in model.WORDS else bits == "1"
 
-    # ---- a run of conversions -----------------------------------------------
+    @staticmethod
+    def describe(changes):
+        return [(round(offset / PERIOD_PS, 3), value) for offset, value in changes]
+
+    # ---- a run of conversions and idle spells -------------------------------
+
+    async def follow(self, requests, positions, name, delay=EARLY_PS):
+        """Checks every half cycle from the first edge after reset release, for start at each edge.
+
+        Start at that first edge is the caller's. Returns at the edge after the last.
+        """
+        segments = model.sequence(requests, positions)
+        driver = cocotb.start_soon(self.drive_start(requests[1:], delay))
+        before = model.reset_step()
+        conversions = 0
+        for segment in segments:
+            if isinstance(segment, model.Conversion):
+                self.checks.check(segment.code == model.ideal_code(segment.vin),
+                                  f"model code {segment.code} at vin {segment.vin}, "
+                                  f"ideal {model.ideal_code(segment.vin)}")
+                label = f"{name} {conversions} (code {segment.code})"
+                conversions += 1
+            else:
+                label = f"{name} idle after {conversions}"
+            await self.run(segment, label, before)
+            before = segment.last_step()
+        driver.cancel()
 
     async def convert(self, positions, name):
-        """Converts each position from reset, then checks the last result in the data cycle.
+        """Converts each position back to back with start held high, then checks the last result.
 
-        Returns at 1T of the conversion that follows.
+        Returns at 1T of the conversion that follows, whose input is half an LSB above mid-scale.
         """
-        before = model.phases(0, 0, False)
-        previous = None
-        for index, position in enumerate(positions):
-            vin = model.input_for(position)
-            conversion = previous.following(vin) if previous else model.Conversion(vin)
-            self.checks.check(conversion.code == model.ideal_code(vin),
-                              f"model code {conversion.code} at position {position}, "
-                              f"ideal {model.ideal_code(vin)}")
-            await self.run(conversion, f"{name} {index} (code {conversion.code})", before)
-            before = conversion.final_levels()
-            previous = conversion
-        result = previous.following(0.0)
-        await self.run(result, f"{name} result of {len(positions) - 1}", before, cycles=1)
+        requests = [1] * (model.CYCLES * len(positions) + 1)
+        await self.follow(requests, [*positions, 512.5], name)
+
+
+def requested(*spells):
+    """Start at successive edges from (level, edges) pairs."""
+    return [level for level, edges in spells for _ in range(edges)]
 
 
 # ------------------------------------------------------------------------------
@@ -322,12 +364,12 @@ async def test_reset(dut):
     bench = Bench(dut, checks)
     bench.scan_unknown = True
 
-    # power-up reset, then two conversions
-    await bench.start()
-    await bench.convert([715.5, 308.5], "after power-up reset")
+    # power-up reset, then two conversions and cycles 0 to 5 of a third
+    await bench.reset()
+    await bench.follow([1] * (2 * model.CYCLES + 6), [715.5, 308.5, 512.5], "after power-up reset")
 
-    # reset in cycle 6 of the next conversion, so the outputs leave mid-sequence values
-    await Timer(5 * PERIOD_PS + QUARTER_PS, "ps")
+    # reset in cycle 6, so the outputs leave mid-sequence values
+    await Timer(QUARTER_PS, "ps")
     dut.rst_n.value = 0
     await Timer(RELEASE_PS, "ps")
     bench.check_reset_values("just after reset in cycle 6")
@@ -343,7 +385,7 @@ async def test_edge_inputs(dut):
     """Codes 0 and 1023, over-range inputs, and a quarter LSB either side of each bit boundary."""
     checks = Checks(dut, "test_edge_inputs")
     bench = Bench(dut, checks)
-    await bench.start()
+    await bench.reset()
     await bench.convert(edge_positions(), "edge")
     checks.finish()
 
@@ -353,8 +395,92 @@ async def test_random_inputs(dut):
     """Seeded uniform inputs over the full scale."""
     checks = Checks(dut, "test_random_inputs")
     bench = Bench(dut, checks)
-    await bench.start()
+    await bench.reset()
     positions = random_positions()
     checks.check(len(positions) == RANDOM_INPUTS, f"{len(positions)} random inputs")
     await bench.convert(positions, "random")
+    checks.finish()
+
+
+@cocotb.test()
+async def test_single_request(dut):
+    """Start high for one edge at a time, with one to five idle cycles between the conversions."""
+    checks = Checks(dut, "test_single_request")
+    bench = Bench(dut, checks, start=0)
+    await bench.reset()
+    requests = requested((0, 3))
+    for gap in (5, 1, 2):
+        requests += requested((1, 1), (0, model.CYCLES - 1), (0, gap))
+    await bench.follow(requests, [100.5, 900.5, 511.5], "single")
+    checks.finish()
+
+
+@cocotb.test()
+async def test_back_to_back_requests(dut):
+    """Start high only at the edge that ends each conversion, early and late in the cycle before."""
+    checks = Checks(dut, "test_back_to_back_requests")
+    bench = Bench(dut, checks, start=0)
+    for delay in (EARLY_PS, LATE_PS):
+        await bench.reset()
+        requests = requested((0, 2), (1, 1), (0, model.CYCLES - 1), (1, 1), (0, model.CYCLES - 1),
+                             (1, 1), (0, model.CYCLES - 1), (0, 3))
+        await bench.follow(requests, [1000.5, 3.5, 640.5], f"back to back, start at {delay} ps", delay)
+    checks.finish()
+
+
+@cocotb.test()
+async def test_start_held_high(dut):
+    """Start raised while idle and held over three conversions, then dropped in the fourth."""
+    checks = Checks(dut, "test_start_held_high")
+    bench = Bench(dut, checks, start=0)
+    await bench.reset()
+    requests = requested((0, 4), (1, 3 * model.CYCLES + 5), (0, model.CYCLES - 5), (0, 3))
+    await bench.follow(requests, [255.5, 256.5, 767.5, 768.5], "held")
+    checks.finish()
+
+
+@cocotb.test()
+async def test_start_during_conversion(dut):
+    """Start raised at an edge of cycles 1 to 11 is ignored until the conversion ends."""
+    checks = Checks(dut, "test_start_during_conversion")
+    bench = Bench(dut, checks, start=0)
+    await bench.reset()
+    requests, positions = requested((0, 2)), []
+    for edge in range(1, model.CYCLES):
+        # a pulse at that edge, then the conversion ends into idle
+        requests += requested((1, 1), (0, edge - 1), (1, 1), (0, model.CYCLES - edge - 1), (0, 2))
+        # raised at that edge and held, so the next conversion follows back to back
+        requests += requested((1, 1), (0, edge - 1), (1, model.CYCLES - edge + 1), (0, model.CYCLES - 1), (0, 2))
+        positions += [64 * edge + 0.5, 1000.5 - 64 * edge, 512.5]
+    await bench.follow(requests, positions, "during", LATE_PS)
+    checks.finish()
+
+
+@cocotb.test()
+async def test_start_at_reset(dut):
+    """Start held through reset, raised with its release, and raised one and two edges after it."""
+    checks = Checks(dut, "test_start_at_reset")
+    bench = Bench(dut, checks)
+    cases = (
+        ("held through reset", 1, 1, requested((1, 1), (0, model.CYCLES + 2))),
+        ("raised with release", 0, 1, requested((1, 1), (0, model.CYCLES + 2))),
+        ("dropped with release", 1, 0, requested((0, 3))),
+        ("raised after the first edge", 0, 0, requested((0, 1), (1, 1), (0, model.CYCLES + 2))),
+        ("raised after the second edge", 1, 0, requested((0, 2), (1, 1), (0, model.CYCLES + 2))),
+    )
+    for index, (name, during, release, requests) in enumerate(cases):
+        await bench.reset(start=release, during=during)
+        positions = [200.5 + 150 * index] if 1 in requests else []
+        await bench.follow(requests, positions, f"start {name}")
+    checks.finish()
+
+
+@cocotb.test()
+async def test_long_idle(dut):
+    """A conversion after 600 idle cycles, then another after 300 more."""
+    checks = Checks(dut, "test_long_idle")
+    bench = Bench(dut, checks, start=0)
+    await bench.reset()
+    requests = requested((0, 600), (1, 1), (0, model.CYCLES - 1), (0, 300), (1, 1), (0, model.CYCLES - 1), (0, 2))
+    await bench.follow(requests, [334.5, 689.5], "long idle", LATE_PS)
     checks.finish()

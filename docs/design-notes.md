@@ -199,6 +199,23 @@ three-state leak over four times the capacitance it sees in the converter. The u
 cell with the kit's MIM units directly, 64 for a driver, 256 for an input switch and 512 for a
 top-plate switch.
 
+**Plates lifted past VREF at the park edge.** When the core parks after a conversion, SMP rises, the
+drivers go three-state and the input switches close. With SMP on every driver's Z, one buf_2 drove 28
+output-pair gates and 20 input switches, and its edge took about 11 ns at ss_cold. The drivers let go
+of the plates before the input switches held them, so the grounded groups, pulled to the input,
+lifted a floating high group through the top plate. A copy of plate_swing with the word of code 257
+held (B8 high on the P side) and the input moved from -0.74 to +1.425 V after sampling put BP8 at
+187 mV above VREF at 12T + 10 ns at ss_cold, and plate_swing's own code-25 case reached 100.0 mV at
+ss_cold once its window was carried past the park edge (scratch runs of `signoff sim` at ss_cold).
+A larger buffer on SMP was not tried, because it only shortens the window in which the drivers let
+go first. The drivers now take SMP through a kit buffer on VDD inside sar_analog, one a side, so
+they let go after the input switches close and take hold after the switches open, and SMP itself
+loads only the switches. The same scratch case gives 75.0 mV at ss_cold, 92.8 mV at ss_hot, 85.7 mV
+at ff_1v62_hot_high and 78.0 mV at ss_1v62_hot_low, and plate_swing's bottom plates 37 mV at
+ss_cold, park edges included. For a few nanoseconds the drivers still hold while the switches pull
+the plates to the input, which costs about 1.2 pC more from VDD and 1.3 pC more from VREF a park
+edge (scratch run at ss_cold, word of code 257), about 0.4 uW at 100 kS/s.
+
 ## 3. Conversion controller and co-simulation
 
 **Corrupted outputs from a 34-bit vector.** With all controller outputs in one 34-bit vector, smp
@@ -216,10 +233,38 @@ the flops started at zero and the first conversion ran one cycle early. The libr
 bare `.so` when given only `.sv` sources. The build script judges the result by the library and its
 `Cosim_setup` symbol, so a syntax slip or a lint warning stops the build.
 
-**Runt-pulse gate not covered by the cocotb bench.** ckc is gated by one flag from each clock edge
-to keep runt pulses off the comparator clock. Removing the falling-edge flag still passes the cocotb
-bench, because zero-delay RTL in Icarus makes no runt pulse. The gate stays, and only the whole
-converter on transistors (convert, where the controller's edges pass kit buffers) would show a runt.
+**Runt-pulse gate not covered by the cocotb bench.** ckc was gated by one flag from each clock edge
+to keep runt pulses off the comparator clock. Removing the falling-edge flag still passed the cocotb
+bench, because zero-delay RTL in Icarus makes no runt pulse, and static timing made no clock-gating
+check on the combinational gate. CKC now comes from the kit's integrated clock gate
+(sky130_fd_sc_hd__dlclkp_1) on the inverted gated clock, whose latch holds the enable while the clock
+is high. Static timing times the kit gate's enable against its clock, and the flow's final report
+holds such a clock-gating check on register_gate.
+
+**Flow stopped on the new start input.** The first flow run after start was added stopped in its slow
+timing step, because `check_setup` found start without an input delay. start takes rst_n's input
+delay, since the same system logic drives both on clk.
+
+**CKC unconstrained without an output delay.** Dropping every output delay on ckc made it an
+unconstrained end point, and `check_setup` failed. The outputs to the analog core now keep their
+maximum delay and have no minimum, because the core latches none of them on a clock edge.
+
+**Port buffers taken for hold buffers.** The 34 clkdlybuf4s15 cells of the earlier flow run, which the
+review counted as hold buffers, were port buffers: ORFS buffers every port at global placement unless
+DONT_BUFFER_PORTS is set, and it chose that cell. The three real hold buffers came from rst_n's zero
+minimum input delay against the gated clocks' insertion delay. The ports are left unbuffered and the
+clock tree uses clkbuf_1, which brought the controller from 5.3 uW to 2.46 uW (logic_flow, tt
+Liberty). Nine hold buffers remain, all on rst_n and start, which are static in both activities.
+
+**Kit cell models in the co-simulation library.** vlnggen names the library after its first .v
+argument, so with the kit's cell models added it is no longer a bare `.so`. The build script copies
+only the kit cells that the sources name, with the primitives they use, reads them as a Verilator
+library, and looks for the library by its new name.
+
+**CKC held through a reset.** An asynchronous reset while CKC is high leaves CKC high
+until the next rising clock edge, up to 417 ns, because the clock gate's latch holds its enable
+through the clock's high phase (an Icarus run of sar_ctrl with reset at 3433 ns, CKC low at 3750 ns).
+The comparator then holds a decision that nothing reads, so the behaviour stays.
 
 ## 4. Whole-converter bench
 
@@ -248,6 +293,15 @@ tt moved from -0.060 to +0.018 mV at -1.425 V, from -0.179 to +0.163 mV at 0.285
 Both codes at 0.855 V lie within 0.66 LSB of the ideal centre, so these moves swap which corner
 rounds up. The worst code error at tt fell from 0.66 to 0.34 LSB, and at the crossings it rose from
 0.66 to 1.1 LSB (ff_1v98_cold_low, +0.95 of full scale), within the 3 LSB limit.
+
+**Idle current read while it still falls.** The idle bench averages the parked core's VDD and VREF
+current from 2 to 6 us after the park edge. The second half of that window reads 8 to 28 % below the
+first at every corner and crossing, because in each driver whose D fell during the conversion the
+node behind the long pre-drive limiters charges in subthreshold (a scratch run at tt fell from 3.0 nA
+at 2 us to 0.73 nA at 29 us). The figure therefore reads above the settled current, and both halves
+are printed. Loose tolerances (reltol 2e-3, trtol 20 or 50) cut the run by a third but moved the VREF
+figure at tt from -35 pA to between -109 and +423 pA, so the deck keeps the default tolerances and
+only lets the step grow to 50 ns while parked, where `meas avg` overshoots its window by one step.
 
 ## 5. Comparator layout
 

@@ -66,7 +66,7 @@ below.
 | G1 | With the trapezoidal method at a 10 ns step the latch rings, and a close decision in the whole-converter decks goes the wrong way (high at -1.63 mV, low at +1.51 mV at the pins, tt) | DC rows, model thresholds and agreement rest on solver error of about 0.7 LSB | Every deck that decides a residue integrates with gear, and the threshold deck also at trtol = 1, with a priming decision before each measured one and steps of about 0.9 mV, past the comparator's own 0.45 mV repeatability. The threshold search fails when its decisions are not monotonic in the sweep. A reference run with a time point every 20 ps over each evaluation checks the sign-off settings' codes | `make reference` (docs/decision-reference.md), the threshold tests in tests/test_model.py, and every DC row, agreement and SNDR run again in CI |
 | G2 | Short regular-Vt pMOS that are off in a held state leak 37 nA each at ff_hot (six in each drv, one in each switch inverter) | 6.7 uW of the 12.1 uW drawn from VDD at ff_hot | No device that is off in a held state is a short regular-Vt one in drv, tgate and topsw (high-Vt, or at least 0.35 um long) | tests/test_cells.py on the tgate and topsw netlists, and convert's power at ff_hot against tt |
 | G3 | The drivers' ramps drew more from VDD than the arrays take from VREF (2.57 uW at tt), their helpers drifted from 0.76 to 1.14 in ratio, and each convert run took 155 to 187 CPU-s | Power and CI time | A driver of 18 devices: the old output device opens at once, a current-limited helper moves the plate from the edge, and the new output device closes through a gate ramp. convert prints the drivers' VDD share | power_drv_uw of convert at every corner (datasheet section 8), plate_swing at every corner and crossing. The share is above the 0.6 uW budget and stands in the pending list |
-| G4 | The controller draws 5.3 to 5.6 uW in the flow's report, with 34 hold buffers forced by a zero output minimum delay | The macro's power is twice the converter's | Output delays from the analog core's needs, small clock buffers, the kit's clock gate for CKC and the registers | The next issue: logic_flow's power figures and the idle bench. Not covered yet |
+| G4 | The controller draws 5.3 to 5.6 uW in the flow's report, with 8 clkbuf_16 and 34 cells counted as hold buffers forced by a zero output minimum delay. The flow log shows those 34 as port buffers (clkdlybuf4s15) that ORFS inserts at every port, and three real hold buffers from rst_n's zero minimum input delay | The macro's power is twice the converter's | Ports left unbuffered, clkbuf_1 in the clock tree, no minimum output delay toward the analog core, and the kit's clock gate (sky130_fd_sc_hd__dlclkp) for the registers, the result register and CKC, which stops the clock while idle (conversion on request) | logic_flow's power_uw and idle_power_nw (rows logic_power and logic_idle_power, gate-level activity of the routed netlist at the tt Liberty), the cocotb start cases of logic_bench, and idle_current of the idle bench at every corner and crossing |
 | G5 | The model-spread comparison ran on ten seeds of a record made before the sign-off's start-up file and with the errors of G1 | The comparison cannot settle anything | Both runs on the same seeds, at least 20, compared as sigmas with their 90 % confidence intervals | `make mismatch` and `make model-spread` (docs/mismatch-codes.md, docs/model-spread.md) |
 | G6 | CI took 191 CPU-minutes, about 100 minutes on two cores | CI over its limit on a smaller machine | The simpler driver, a shorter threshold sweep, and the convert deck at a 20 ns step and a relative tolerance of 2e-3, which the reference confirms | The README records the user and system time of a clean-clone .ci/run |
 
@@ -74,4 +74,5 @@ below.
 
 | Id | Failing case | Severity | Fix | Test or run that covers it |
 |---|---|---|---|---|
+| P1 | One dfrtp_1 clocked at 1.2 MHz costs 56 nW in the tt Liberty, so 39 flops cost 2.2 uW before any clock tree, against a 1.5 uW budget, and one dlclkp_1 on the running clock costs 48 nW against a 50 nW idle budget | Budgets that the kit's cells cannot meet | 3 uW converting and 150 nW idle. The controller clocks 17 flops while converting, its 10-bit result register once a conversion, and CKC's gate from the gated clock | logic_power and logic_idle_power of logic_flow in signoff/namquill.toml |
 | P3 | 48 convert runs at 90 CPU-s are 72 CPU-minutes, and the rest of the run took 41 to 67 before the idle bench and the drawn cells' configurations | CI over 120 CPU-minutes | 120 CPU-minutes for the whole run and 60 CPU-s for a convert run, threshold search included | The README's measured CPU time of .ci/run, and the convert_cpu item of the pending list while a run exceeds 60 CPU-s |
