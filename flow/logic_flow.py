@@ -24,6 +24,9 @@ DRC_MARKERS = "final_check"
 TESTBENCH   = ROOT / "flow" / "power_tb.v"
 KIT         = "sky130A/libs.ref/sky130_fd_sc_hd"
 TT_LIBERTY  = f"{KIT}/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
+# the kit's nearest Liberty to the converter's ff_hot corner (1.98 V, 85 C), hotter so leakier
+HOT_LIBERTY = f"{KIT}/lib/sky130_fd_sc_hd__ff_100C_1v95.lib"
+POWER_CORNERS = {"tt": (TT_LIBERTY, "tt"), "hot": (HOT_LIBERTY, "fast")}
 CELL_MODELS = (f"{KIT}/verilog/primitives.v", f"{KIT}/verilog/sky130_fd_sc_hd.v")
 VCD_SCOPE   = "power_tb/dut"
 SEED        = 1
@@ -173,7 +176,7 @@ read_liberty {liberty}
 read_sdc {sdc}
 set_propagated_clock [all_clocks]
 
-define_process_corner -ext_model_index 0 tt
+define_process_corner -ext_model_index 0 {corner}
 extract_parasitics -ext_model_file {rules}
 write_spef {spef}
 read_spef {spef}
@@ -265,11 +268,12 @@ def simulate(work, binary, name, arguments, codes, evaluations):
     return need(folder / "power_tb.vcd")
 
 
-def power(work, name, odb, vcd, kit, rules):
-    spef = work / f"sar_ctrl_tt_{name}.spef"
-    log = openroad(work, f"power_{name}", POWER_SCRIPT.format(
-        odb=odb, liberty=need(kit / TT_LIBERTY), sdc=need(SDC),
-        rules=need(rules / f"rules.openrcx.sky130A.{RC_RULES['tt']}.calibre"), spef=spef,
+def power(work, name, odb, vcd, kit, rules, corner="tt"):
+    liberty, extraction = POWER_CORNERS[corner]
+    spef = work / f"sar_ctrl_{corner}_{name}.spef"
+    log = openroad(work, f"power_{name}" + ("" if corner == "tt" else f"_{corner}"), POWER_SCRIPT.format(
+        odb=odb, liberty=need(kit / liberty), sdc=need(SDC), corner=extraction,
+        rules=need(rules / f"rules.openrcx.sky130A.{RC_RULES[extraction]}.calibre"), spef=spef,
         scope=VCD_SCOPE, vcd=vcd), [spef])
     activity_annotation(log)
     return power_split(log)
@@ -312,7 +316,8 @@ def run(work):
     powers = {}
     for name, (arguments, codes, evaluations) in ACTIVITIES.items():
         vcd = simulate(work, binary, name, arguments, codes, evaluations)
-        powers[name] = power(work, name, odb, vcd, kit, rules)
+        for corner in POWER_CORNERS:
+            powers[name, corner] = power(work, name, odb, vcd, kit, rules, corner)
     return violations, slacks, powers
 
 
@@ -325,8 +330,8 @@ def main():
         print(f"logic_flow: {error}", file=sys.stderr)
         return 1
 
-    conversion = powers["conversion"]
-    idle = powers["idle"]
+    conversion = powers["conversion", "tt"]
+    idle = powers["idle", "tt"]
     print(f"route_violations = {violations}")
     for corner in CORNERS:
         print(f"slack_{corner}_ns = {slacks[corner]:.4f}")
@@ -344,6 +349,13 @@ def main():
     print(f"idle_power_nw = {idle['total'] * 1e9:.3f}")
     for part in ("internal", "switching", "leakage", "clock"):
         print(f"idle_{part}_nw = {idle[part] * 1e9:.3f}")
+
+    # the same activities at the hot fast Liberty, for the macro's power at ff_hot
+    print("Power at the ff_100C_1v95 Liberty with a fast extraction, same activities.")
+    print(f"power_hot_uw = {powers['conversion', 'hot']['total'] * 1e6:.4f}")
+    print(f"power_hot_leakage_nw = {powers['conversion', 'hot']['leakage'] * 1e9:.4f}")
+    print(f"idle_power_hot_nw = {powers['idle', 'hot']['total'] * 1e9:.3f}")
+    print(f"idle_hot_leakage_nw = {powers['idle', 'hot']['leakage'] * 1e9:.3f}")
     return 0
 
 

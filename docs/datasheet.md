@@ -74,6 +74,7 @@ The controller `sar_ctrl` has the ports below.
 |---|---|---|
 | clk | input | 1.2 MHz bit clock |
 | rst_n | input | Asynchronous reset, active low |
+| start | input | Conversion request, sampled at the rising clock edge while idle or in the last cycle. Held high, conversions run back to back |
 | cmp | input | Decision, read through a kit inverter on CMPB |
 | smp, smpt, ckc, dp[9:0], dn[9:0] | output | Controls of the analog core |
 | data[9:0], valid | output | Code, valid for one cycle after each conversion |
@@ -93,7 +94,19 @@ differential. The sequence is given below.
 | 2T | SMP falls, the input switches open, and the drivers set B = 256 |
 | (k + 0.5)T, k = 2 to 11 | CKC rises and the comparator evaluates, then holds its decision for 412 ns |
 | (k + 1)T | The controller takes CMP and updates DP and DN. CKC falls and the DAC settles for 417 ns |
-| 12T | data and valid are presented for one cycle, and the next sampling phase starts |
+| 12T | data and valid are presented for one cycle. SMP and SMPT rise, and the next sampling phase or the idle state starts |
+
+A conversion starts at a rising clock edge at which start is high while the controller is idle, or
+at the edge that ends cycle 11, so start held high gives back-to-back conversions at 100 kS/s. start
+is not looked at during cycles 0 to 10. Between conversions the controller parks the analog core in
+the sampling state (SMP and SMPT high, CKC low, the drivers three-state and the comparator in reset),
+keeps the last word on DP and DN, and stops its registers' clock with the kit's clock gate. The
+bottom plates track the input while parked, and every conversion is a full one of twelve cycles, so
+tracking lasts at least 1.5T whatever the idle time. data keeps the last code while idle.
+
+The drivers take SMP through a kit buffer inside the analog core, so at 12T they let go of the
+plates only after the input switches hold them, and at 2T they take hold only after the switches
+open. Letting go first lifted a floating plate through the top plate past VREF (section 8).
 
 The controller's cocotb testbench in Icarus checks every half cycle of this sequence against a
 Python model, and the phase edges of SMP, SMPT, CKC and valid to the exact clock edge (section 10).
