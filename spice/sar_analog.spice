@@ -90,8 +90,8 @@ XTN VDD VSS VCM TOPN SMPT topsw
 * after the input switches hold them and engage only after the switches open.
 * With SMP on every driver directly, the drivers released first, and a held
 * plate was lifted through the top plate 187 mV above VREF at ss_cold.
-XBZP SMP VSS VSS VDD VDD ZP sky130_fd_sc_hd__buf_2
-XBZN SMP VSS VSS VDD VDD ZN sky130_fd_sc_hd__buf_2
+XBZP SMP VSS VSS VDD VDD ZP sky130_fd_sc_hd__buf_1
+XBZN SMP VSS VSS VDD VDD ZN sky130_fd_sc_hd__buf_1
 
 * ---- Comparator ----------------------------------------------------------------
 

@@ -18,7 +18,7 @@ a kit inverter on CMPB.
  VINN -1k-+- tgate x10 -+                                    +-- comparator -- Q, QB --> sar_ctrl
           drv x28 ------+- cdac N (256 ... 1 + X) ---- TOPN -+ INP
  VREF -20R- drv supply            VCM -1k- topsw -- TOPP, TOPN
- CLK 1.2 MHz --------------------------------------------------------------------> sar_ctrl
+ CLK 1.2 MHz, START -------------------------------------------------------------------> sar_ctrl
  sar_ctrl -- SMP SMPT CKC DP[9:0] DN[9:0] -- sky130_fd_sc_hd__buf_2 (VDDD) --> sar_analog
 ```
 

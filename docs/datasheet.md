@@ -35,7 +35,7 @@ it through a kit buffer (sky130_fd_sc_hd__buf_2) on the logic rail VDDD.
  VINN -1k-+- tgate x10 -+                                    +-- comparator -- Q, QB --> sar_ctrl
           drv x28 ------+- cdac N (256 ... 1 + X) ---- TOPN -+ INP
  VREF -20R- drv supply            VCM -1k- topsw -- TOPP, TOPN
- CLK 1.2 MHz --------------------------------------------------------------------> sar_ctrl
+ CLK 1.2 MHz, START -------------------------------------------------------------------> sar_ctrl
  sar_ctrl -- SMP SMPT CKC DP[9:0] DN[9:0] -- sky130_fd_sc_hd__buf_2 (VDDD) --> sar_analog
 ```
 
@@ -47,7 +47,8 @@ so no plate is dragged past its rails by the others through the floating top pla
 settles its 64 units to 0.1 LSB in 55 to 123 ns at the four crossings (unit_drv in the same run),
 inside the 417 ns a bit cycle leaves.
 While SMP is high the output pair is held off by series switches and its gates follow D, so the
-first drive after sampling is on within a nanosecond. The top-plate switch topsw pairs a high-Vt
+first drive after sampling is on within a nanosecond. The drivers take SMP through one kit buffer
+(sky130_fd_sc_hd__buf_1 on VDD) a side, so they follow the input switches by a few nanoseconds. The top-plate switch topsw pairs a high-Vt
 pMOS with a wide low-Vt nMOS, and no device of the switches and drivers that is off in a held state
 is a short regular-Vt one.
 
@@ -261,24 +262,47 @@ schematic in LVS (signoff/comparator.toml, same run). The DAC, switches and driv
 
 ## 10. Controller
 
-sar_ctrl is verified by a self-checking cocotb testbench in Icarus around a Python model of the
-binary search and the sequence of section 4 (codes 0, 1023, each bit boundary and 200 random inputs),
+sar_ctrl clocks 17 flops while it converts and its 10-bit result register once a conversion, each
+set of registers behind the kit's integrated clock gate (sky130_fd_sc_hd__dlclkp_1). A third gate,
+fed from the gated clock, makes CKC from the clock's low phase in cycles 2 to 11. While idle the
+registers' clock stops, and only the first gate's latch sees the running clock.
+
+It is verified by a self-checking cocotb testbench in Icarus around a Python model of the binary
+search and the sequence of section 4, with the kit's functional models of its clock gates. Every
+half cycle and every output change is checked against the model. The cases are codes 0, 1023, each
+bit boundary and 200 random inputs, a single request, back-to-back requests, start held high, start
+raised during a conversion, start at and just after reset, and a long idle followed by a conversion,
 with a reset test that counts every output bit left x or z after reset. It goes through the stock
 OpenROAD flow on sky130_fd_sc_hd at the 1.2 MHz clock, with slow (ss, 100 C, 1.60 V) and fast (ff,
 -40 C, 1.95 V) Liberty and a 5 % derate. Both Liberty corners lie beyond the converter's supply and
-temperature range. The figures are listed below.
+temperature range. The ports are not buffered, the clock tree uses clkbuf_1, and the outputs to the
+analog core have a maximum delay of T/2 - 10 ns from either clock edge and no minimum, because the
+core latches none of them on an edge. The figures are listed below.
 
 | Row | Figure | Limit |
 |---|---:|---|
-| logic_bench, failed checks (46398 run) | 0 | 0 |
+| logic_bench, failed checks (⟨CHECKS⟩ run) | 0 | 0 |
 | logic_reset, output bits unknown after reset | 0 | 0 |
 | flow_violations, routing DRC violations | 0 | 0 |
-| flow_slack_slow, worst of setup and hold (ns) | 0.935 | at least 0 |
-| flow_slack_fast, worst of setup and hold (ns) | 0.287 | at least 0 |
+| flow_slack_slow, worst of setup and hold (ns) | ⟨SLOW⟩ | at least 0 |
+| flow_slack_fast, worst of setup and hold (ns) | ⟨FAST⟩ | at least 0 |
+| logic_power, back-to-back conversions, tt Liberty (uW) | ⟨LP⟩ | at most 3 (the project's own) |
+| logic_idle_power, idle with the clock running, tt Liberty (nW) | ⟨LIP⟩ | at most 150 (the project's own) |
 
-Hold sets both slack figures. The worst setup slack is 7.21 ns at the slow corner and 9.07 ns at the
-fast one, against a 10 ns budget from each clock edge to the analog core. The planted fault, in which
-the result register takes the trial word instead of the tenth decision, fails logic_bench.
+The power comes from OpenROAD's report_power on the routed netlist with a nominal extraction, and its
+switching activity from a gate-level Icarus simulation of that netlist with the kit's functional
+models: 20 back-to-back conversions with start held high, and 120 idle cycles with start low after
+one conversion, with comparator decisions drawn from seed 1. The clock port's own net is charged by
+the block's driver and is left out. At the kit's ff_100C_1v95 Liberty, the nearest to ff_hot and 15 C
+hotter, the same activities give ⟨LPH⟩ uW converting and ⟨LIPH⟩ nW idle, almost all of it leakage of
+the 172 cells, about half of it in the 27 flops. The routed block holds 20 dfrtp_1, 7 dfstp_1, 3
+dlclkp_1, 11 clkbuf_1 in the clock tree and 9 hold buffers, all of them on rst_n and start, which
+are static in both activities.
+
+An asynchronous reset while CKC is high leaves CKC high until the next rising clock edge, because the
+clock gate's latch holds its enable through the clock's high phase. The comparator then holds a
+decision that nothing reads. The planted fault, in which the result register takes the trial word
+instead of the tenth decision, fails logic_bench.
 
 ## 11. Crossings of the ranges
 

@@ -210,9 +210,18 @@ ss_cold once its window was carried past the park edge (scratch runs of `signoff
 A larger buffer on SMP was not tried, because it only shortens the window in which the drivers let
 go first. The drivers now take SMP through a kit buffer on VDD inside sar_analog, one a side, so
 they let go after the input switches close and take hold after the switches open, and SMP itself
-loads only the switches. The same scratch case gives 75.0 mV at ss_cold, 92.8 mV at ss_hot, 85.7 mV
-at ff_1v62_hot_high and 78.0 mV at ss_1v62_hot_low, and plate_swing's bottom plates 37 mV at
-ss_cold, park edges included. For a few nanoseconds the drivers still hold while the switches pull
+loads only the switches. With a buf_2 there, the same scratch case gives 75.0 mV at ss_cold, 92.8 mV
+at ss_hot, 85.7 mV at ff_1v62_hot_high and 78.0 mV at ss_1v62_hot_low, and plate_swing's bottom
+plates 37 mV at ss_cold, park edges included.
+
+**First drive sharpened by the release buffer.** The first CI run with that buf_2 (commit f528727)
+put plate_swing's worst plate at 95.5 mV at ff_1v98_cold_low, against 59 mV before, at 14T + 2.3 ns,
+the first drive of the second conversion. The output pair's first drive is not ramped, and SMP's slow
+edge on 28 gates had been slowing it. A buf_1 gives the drivers' Z a slower edge, and plate_swing
+then reads 81.3 mV there and 72.7 mV at ss_cold, with the scratch park case at 93.6 mV at ss_hot. A
+delay cell (dlygate4sd1_1) gave 82.1 mV at ff_1v98_cold_low and was not kept (scratch runs of
+`signoff sim` at those corners).
+ For a few nanoseconds the drivers still hold while the switches pull
 the plates to the input, which costs about 1.2 pC more from VDD and 1.3 pC more from VREF a park
 edge (scratch run at ss_cold, word of code 257), about 0.4 uW at 100 kS/s.
 

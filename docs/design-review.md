@@ -5,7 +5,7 @@
 The plan of the architecture was reviewed against the specification before any circuit was built, and
 a second reading of the plan added two cases on the comparator benches. The first cut was then read
 as netlists and waveforms and run at three crossings of the specification's ranges, and the plan as
-changed for it was read once more (sections 4 and 5). The signed-off converter was then read as netlists, waveforms and power by cell, and the plan for the drawn cells and conversion on request once more (sections 6 and 7). Each finding below is kept as
+changed for it was read once more (sections 4 and 5). The signed-off converter was then read as netlists, waveforms and power by cell, and the plan for the drawn cells and conversion on request once more (sections 6 and 7). The converter after the new driver and gear integration was read as netlists and waveforms, parked after a conversion too (section 8). Each finding below is kept as
 the failing case, its fix, and the test or run that covers it in this project. A finding whose part is
 not built yet is marked pending, with the reason, and stands in the pending list of the sign-off.
 
@@ -76,3 +76,11 @@ below.
 |---|---|---|---|---|
 | P1 | One dfrtp_1 clocked at 1.2 MHz costs 56 nW in the tt Liberty, so 39 flops cost 2.2 uW before any clock tree, against a 1.5 uW budget, and one dlclkp_1 on the running clock costs 48 nW against a 50 nW idle budget | Budgets that the kit's cells cannot meet | 3 uW converting and 150 nW idle. The controller clocks 17 flops while converting, its 10-bit result register once a conversion, and CKC's gate from the gated clock | logic_power and logic_idle_power of logic_flow in signoff/namquill.toml |
 | P3 | 48 convert runs at 90 CPU-s are 72 CPU-minutes, and the rest of the run took 41 to 67 before the idle bench and the drawn cells' configurations | CI over 120 CPU-minutes | 120 CPU-minutes for the whole run and 60 CPU-s for a convert run, threshold search included | The README's measured CPU time of .ci/run, and the convert_cpu item of the pending list while a run exceeds 60 CPU-s |
+
+## 8. Review of the decisions and drivers landing
+
+| Id | Failing case | Severity | Fix | Test or run that covers it |
+|---|---|---|---|---|
+| H1 | At the park edge the drivers let go of the plates before the input switches hold them, because one buf_2 drove SMP into 28 output-pair gates and 20 switches with an 11 ns edge at ss_cold. With the word of code 257 held and the input moved from -0.74 to +1.425 V after sampling, BP8 rose 187 mV above VREF at ss_cold, and plate_swing's own window ended before the park edge | A floating plate lifted past VREF and VDD on every park | The drivers take SMP through a kit buffer on VDD inside the analog core, so they let go after the switches hold and take hold after they open, and SMP loads only the switches. The same case gives 93.6 mV at ss_hot with the buf_1 kept there, and 75.0 to 92.8 mV at ss_cold, ss_hot and two crossings with a buf_2, which sharpened the first drive (design notes, section 2) | plate_swing at every corner and crossing, its windows carried to 12T + 100 ns for both conversions, the first parking with its input moved by 0.95 of full scale since sampling (plate_excursion) |
+| H2 | A clean clone's .ci/run took 109.6 CPU-minutes, a convert run 67.5 CPU-s, and extracted switches and drivers would add about 16 % | CI over 120 CPU-minutes on two cores | The CPU time of each part is printed by .ci/run and recorded in the README. Fewer driver devices wait for the driver of H3 | The README's measured CPU time by part, and the convert_cpu item of the pending list |
+| H3 | The drivers' VDD share is the channel charge of the four long limiters that ramp the output gates, 181 and 104 fC a D cycle on the two sides at tt | 1.5 uW from VDD against a 0.6 uW budget | Ramps whose delay comes from a current, with a shared bias and its start-up bench. Not built yet, because it is a new driver with its own plate, droop and settling runs | drv_vdd_share of the pending list, with power_drv_uw of convert at every corner |
