@@ -6,11 +6,14 @@ from 20 uW. The input is sampled on the bottom plates of two binary-weighted MIM
 plates carry the residue to a switched double-tail comparator, and a SystemVerilog controller runs the
 binary search. In the comparator, nMOS switches under the low-Vt input pair are gated from the
 opposite first-stage node, so the losing branch opens once the decision is made and a held decision
-costs only leakage.
+costs only leakage. A conversion runs on request (start high at a clock edge, or held high for
+100 kS/s back to back), and between conversions the core is parked in the sampling state and the
+controller's clock is gated, so the macro's power falls with the conversion rate.
 
 The analog core `sar_analog` holds the blocks below. Each controller output reaches it through a kit
 buffer (sky130_fd_sc_hd__buf_2) on the logic rail VDDD, and the comparator's decision returns through
-a kit inverter on CMPB.
+a kit inverter on CMPB. Inside the core, the drivers take SMP through a kit buffer on VDD, so they
+let go of the plates only after the input switches hold them.
 
 ```
  VINP -1k-+- tgate x10 -+ bottom plates               TOPP -+
@@ -28,16 +31,13 @@ corner and the layout of the drawn comparator core.
 ## 1. Results
 
 The table below gives each row of the specification with its worst figure over the locked corners
-(tt, ss_cold, ss_hot, ff_hot), and the architecture's budgets that the sign-off holds. Every figure
-comes from the CI run of commit 7bd3f97 on 2026-12-26 (`.ci/run` on a clean clone with an empty HOME,
-224 tests passed, SIGNOFF PASS for comparator and namquill and SIGNOFF OPEN for crossings), which the
-datasheet and the tables in docs/ name. A second clean-clone run, of commit 452ea31 with ../shared
-copied beside it, printed values.csv identical to it for all three configurations. It took 13 min
-44 s on 8 cores and 92.6 minutes of CPU (91 min 9 s user and 1 min 25 s system, from `time`),
-against 191 CPU-minutes before; the first run took 98.6 CPU-minutes. The commits after 452ea31 change
-comments and documents only. The comparator rows are simulated
-on the drawn core's extracted netlist, and the DAC, switches, drivers and kit gates on their
-schematics with junction areas and estimated wire loads.
+(tt, ss_cold, ss_hot, ff_hot), the project's own rows for conversion on request, and the
+architecture's budgets that the sign-off holds. Every figure comes from the CI run of commit 8a9fa94
+on 2026-12-26 (`.ci/run` on a clean clone with an empty HOME and ../shared beside it, 245 tests
+passed, SIGNOFF PASS for comparator and namquill and SIGNOFF OPEN for crossings), which the datasheet
+and the tables in docs/ name. The commits after 8a9fa94 change documents only. The comparator rows
+are simulated on the drawn core's extracted netlist, and the DAC, switches, drivers and kit gates on
+their schematics with junction areas and estimated wire loads.
 
 | Row | Limit | Figure | Worst at | Source |
 |---|---|---|---|---|
@@ -47,32 +47,58 @@ schematics with junction areas and estimated wire loads.
 | comp_noise_stretch | at most 500 uV rms | 332 uV rms | ss_hot | extracted, .noise estimate |
 | comp_offset_sigma | at most 8 mV | 3.38 mV | tt, 30 samples | extracted core, mismatch |
 | dc_code_error_tt | within 2 LSB | 0.34 LSB | tt, ±0.57 of full scale | schematic, extracted comparator |
-| dc_code_error | within 3 LSB | 0.66 LSB | ss_cold and ff_hot, ±0.57 of full scale | schematic, extracted comparator |
-| power | at most 20 uW | 5.00 uW | tt, -0.95 of full scale | schematic, extracted comparator |
+| dc_code_error | within 3 LSB | 0.66 LSB | ss_cold and ff_hot | schematic, extracted comparator |
+| power | at most 20 uW | 5.72 uW | tt, -0.95 of full scale | schematic, extracted comparator |
 | sndr | at least 56 dB | 60.19 dB | ss_hot | model |
 | sndr_stretch | at least 59 dB | 60.19 dB | ss_hot | model |
-| model_agreement | within 1 LSB | 1 LSB | 4 of 24 runs, one at each corner | model against schematic transistors |
-| logic_bench | 0 | 0 failed checks of 46398 | | RTL, Icarus |
+| model_agreement | within 1 LSB | 1 LSB | 3 of 24 runs | model against schematic transistors |
+| logic_bench | 0 | 0 failed checks of 70606 | | RTL with the kit's clock-gate models, Icarus |
 | logic_reset | 0 | 0 unknown bits | | RTL, Icarus |
 | flow_violations | 0 | 0 | | routed sky130_fd_sc_hd |
-| flow_slack_slow | at least 0 ns | 0.935 ns (hold) | slow Liberty, 5 % derate | routed netlist |
-| flow_slack_fast | at least 0 ns | 0.287 ns (hold) | fast Liberty, 5 % derate | routed netlist |
-| plate_excursion (architecture budget) | at most 100 mV | 72.7 mV | ss_cold | schematic, extracted comparator |
+| flow_slack_slow | at least 0 ns | 0.341 ns | slow Liberty, 5 % derate | routed netlist |
+| flow_slack_fast | at least 0 ns | 0.114 ns | fast Liberty, 5 % derate | routed netlist |
+| logic_power (the project's own) | at most 3 uW | 2.46 uW | tt Liberty, back-to-back conversions | routed netlist, gate-level activity |
+| logic_idle_power (the project's own) | at most 150 nW | 31.6 nW | tt Liberty, idle with the clock running | routed netlist, gate-level activity |
+| idle_current (architecture budget) | at most 100 nA | 4.05 nA | ff_hot | schematic, extracted comparator |
+| plate_excursion (architecture budget) | at most 100 mV | 81.7 mV | ff_hot | schematic, extracted comparator |
 | top_charge_loss (architecture budget) | at most 1.6 fC | 0.35 fC | ss_hot | schematic |
 | drivers' VDD share (architecture budget, not a row) | 0.6 uW at tt | 1.52 uW, missed | tt, -0.95 of full scale | schematic |
 | power at ff_hot against tt (architecture budget, not a row) | 1.5 times | 1.15 times | -0.95 of full scale | schematic |
+
+The macro as a designer integrates it, the converter with its controller, draws 8.18 uW at 100 kS/s,
+0.87 uW at 10 kS/s, 0.12 uW at 1 kS/s and 36 nW idle at tt. At ff_hot the controller's leakage (1.96
+uW at the kit's ff_100C_1v95 Liberty) sets the macro's power below about 10 kS/s (datasheet, section 8).
 
 The drawn comparator passes its own sign-off in the same run (zero DRC errors, an LVS match, the held
 current on the extracted netlist, both of its planted faults caught). The four crossings of the
 specification's ranges (signoff/crossings.toml) meet every row but one: a driver left three-state
 with its plate at VREF droops by up to 4.29 mV in 1 us against the 0.293 mV unit-cell budget, which
 stands in signoff/pending. The six levels at tt give the same codes with a time point every 20 ps
-over each evaluation as with the sign-off's settings (docs/decision-reference.md), and the error
-model's code spread under mismatch agrees with the transistors' on the same 20 seeds within 90 %
-intervals (docs/model-spread.md). signoff/pending holds no row of the specification. It lists the
-droop row, the drivers' VDD share, a convert run's 70 to 85 CPU-s against the architecture's 60, the
-comparator delay's 2 ns design target, and the gate that keeps runt pulses off CKC, which neither the
-cocotb bench nor static timing checks.
+over each evaluation as with the sign-off's settings (docs/decision-reference.md, run before the
+drivers' release buffer, with the same sign-off codes at tt as now), and the error model's code
+spread under mismatch agrees with the transistors' on the same 20 seeds within 90 % intervals
+(docs/model-spread.md). signoff/pending holds no row of the specification. It lists the droop row,
+the drivers' VDD share, the CPU time of a convert run and of the whole CI run, and the comparator
+delay's 2 ns design target.
+
+The CI run took 44 min 25 s on 8 cores and 321.4 minutes of CPU (19136 s user and 148 s system, from
+bash's `time`, which .ci/run and the Makefile print for each part). Its parts are listed below.
+
+| Part | Wall (s) | CPU (s) |
+|---|---:|---:|
+| make setup | 2.4 | 2.4 |
+| make build (netlists, co-simulation library, comparator layout) | 11.3 | 17.7 |
+| pytest | 126.7 | 135.7 |
+| signoff run signoff/comparator.toml | 26.0 | 84.7 |
+| signoff run signoff/crossings.toml | 1044.6 | 8084.7 |
+| signoff run signoff/namquill.toml | 1453.8 | 10959.0 |
+| whole .ci/run | 2664.9 | 19284.2 |
+
+The 48 convert runs take 236 to 343 s of ngspice time each, about 241 of the 321 CPU-minutes. This
+machine is slower than the one of the earlier runs: the convert run of commit f3dea23, the last
+before conversion on request, takes 244 CPU-s at tt here, where the design review measured 67.5 CPU-s
+for a convert run at tt. The whole run is over the architecture's 120 CPU-minutes, and the item stands
+in signoff/pending.
 
 ## 2. Getting started
 
@@ -100,7 +126,7 @@ below.
 
 | Configuration | Kind | Judges |
 |---|---|---|
-| signoff/namquill.toml | models | Every row of the specification at the locked corners, with the locked limits, the plate rows, and two planted faults |
+| signoff/namquill.toml | models | Every row of the specification at the locked corners, with the locked limits, the plate and idle rows, the controller's power, and two planted faults |
 | signoff/comparator.toml | analog | The drawn comparator: DRC, LVS, extraction, held current, and two planted faults |
 | signoff/crossings.toml | models | The four crossings, with the project's own limits (not locked) |
 
@@ -109,7 +135,9 @@ benches for the rest. convert runs the whole circuit with sar_ctrl in d_cosim an
 its error, the power with the drivers' VDD share and the error model's DC-mode code from the same run. model_sndr simulates this
 corner's blocks and converts a coherent -1 dBFS sine in the error model (`model/`). logic_tb runs the
 cocotb testbench in Icarus, and logic_flow runs sar_ctrl through the stock OpenROAD flow
-(`flow/logic_flow.py`, run folder under build/).
+(`flow/logic_flow.py`, run folder under build/) and prints its power at the tt Liberty with the
+activity of a gate-level simulation of the routed netlist. idle parks the analog core after one
+conversion and averages its current from VDD and VREF over a transient.
 
 The planted faults are patches in tests/faults/, each applied by signoff to a copy, as listed below.
 
@@ -123,11 +151,12 @@ The planted faults are patches in tests/faults/, each applied by signoff to a co
 The pytest suite checks the DAC groups (m equal to mult, 5.12 pF a side), the switch, top-plate switch
 and driver unit benches, that no switch holds a regular-Vt device shorter than 0.35 um, the
 comparator benches' measurements on behavioural stand-ins, the controller's sequence in a
-digital-only d_cosim run, the convert bench's decoding, its drivers' supply and its fine-step
+digital-only d_cosim run (back-to-back conversions, idle, and a request with start pulsed during the
+conversion), the convert bench's decoding, its drivers' supply and its fine-step
 reference windows, the error model's equations, the threshold search (monotonic sweeps only, primed
 decisions), the SNDR code on synthesized sines with known quantization and added noise (and on
 missing or garbled records), the confidence intervals of the spread comparison, the reading of the
-cocotb results and of the flow's reports, and the recording scripts. Every deck that decides a
+cocotb results and of the flow's timing and power reports, and the recording scripts. Every deck that decides a
 residue integrates with gear. The make targets below run longer sweeps and record them in docs/, failures too.
 
 | Target | Records |

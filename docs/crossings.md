@@ -1,7 +1,7 @@
 # Namquill at the crossings
 
 The four crossings of the supply, temperature and passive ranges that the locked corners leave out
-were run by `signoff run signoff/crossings.toml` at commit 7bd3f97, verdict OPEN,
+were run by `signoff run signoff/crossings.toml` at commit 8a9fa94, verdict OPEN,
 and tabulated on 2026-12-26 by `make crossings`. The corners are listed below.
 
 | Corner | Process | Supply (V) | Temperature (C) | Passives |
@@ -19,20 +19,21 @@ Each figure below is the one that run printed. A cell left empty had no value, w
 | comp_delay |  | at most 5 | ns | 2.347 | 2.902 | 1.521 | 2.106 | pass |
 | comp_noise |  | at most 800 | uV | 315.6 | 352.7 | 201.1 | 185.5 | pass |
 | dc_code_error | vin=-1.425 | at most 3 | LSB | 0.1 | 0.1 | 0.1 | 0.1 | pass |
-| dc_code_error | vin=-0.855 | at most 3 | LSB | 0.34 | 0.34 | 0.66 | 0.34 | pass |
+| dc_code_error | vin=-0.855 | at most 3 | LSB | 0.34 | 0.34 | 0.66 | 0.66 | pass |
 | dc_code_error | vin=-0.285 | at most 3 | LSB | 0.22 | 0.22 | 0.22 | 0.22 | pass |
 | dc_code_error | vin=0.285 | at most 3 | LSB | 0.22 | 0.22 | 0.22 | 0.22 | pass |
 | dc_code_error | vin=0.855 | at most 3 | LSB | 0.34 | 0.66 | 0.66 | 0.66 | pass |
 | dc_code_error | vin=1.425 | at most 3 | LSB | 0.1 | 0.1 | 1.1 | 0.1 | pass |
-| model_agreement | vin=-1.425 | at most 1 | LSB | 0 | 0 | 0 | 0 | pass |
-| model_agreement | vin=-0.855 | at most 1 | LSB | 0 | 0 | 1 | 1 | pass |
+| model_agreement | vin=-1.425 | at most 1 | LSB | 0 | 1 | 0 | 0 | pass |
+| model_agreement | vin=-0.855 | at most 1 | LSB | 0 | 0 | 1 | 0 | pass |
 | model_agreement | vin=-0.285 | at most 1 | LSB | 0 | 0 | 0 | 0 | pass |
 | model_agreement | vin=0.285 | at most 1 | LSB | 0 | 0 | 0 | 0 | pass |
 | model_agreement | vin=0.855 | at most 1 | LSB | 0 | 0 | 0 | 0 | pass |
 | model_agreement | vin=1.425 | at most 1 | LSB | 0 | 0 | 1 | 0 | pass |
-| sndr |  | at least 56 | dB | 60.34 | 60.04 | 60.65 | 60.73 | pass |
-| plate_excursion |  | at most 100 | mV | 58.13 | 33.57 | 41.69 | 50.64 | pass |
-| top_charge_loss |  | at most 1.6 | fC | 0.3516 | 0.3399 | 0.002167 | 0.002161 | pass |
+| sndr |  | at least 56 | dB | 60.34 | 60.16 | 60.64 | 60.73 | pass |
+| plate_excursion |  | at most 100 | mV | 58.12 | 45.13 | 81.32 | 73.51 | pass |
+| top_charge_loss |  | at most 1.6 | fC | 0.3516 | 0.3399 | 0.002184 | 0.002183 | pass |
+| idle_current |  | at most 100 | nA | 3.414 | 2.536 | 1.914 | 2.299 | pass |
 | input_switch_rise |  | at most 0.293 | mV | 0 | 0 | 0 | 0 | pass |
 | input_switch_fall |  | at most 0.293 | mV | 4.519e-06 | 3.735e-06 | 5.83e-06 | 2.126e-05 | pass |
 | input_switch_mid_low |  | at most 0.293 | mV | 0 | 0 | 0 | 0 | pass |

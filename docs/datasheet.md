@@ -7,8 +7,8 @@ comparator, and a SystemVerilog controller runs the binary search. In the compar
 under the low-Vt input pair are gated from the opposite first-stage node, so the losing branch opens
 once the decision is made and a held decision costs only leakage.
 
-Every figure below comes from one run, the CI run of commit 7bd3f97 (`.ci/run` on a clean clone with an
-empty HOME, 15 min 56 s on 8 cores, 98.6 CPU-minutes), unless the text names another. Each figure says whether it comes from
+Every figure below comes from one run, the CI run of commit 8a9fa94 (`.ci/run` on a clean clone with an
+empty HOME, 44 min 25 s on 8 cores, 321.4 CPU-minutes), unless the text names another. Each figure says whether it comes from
 the error model, from schematics or from the extracted comparator core. Schematics carry junction
 areas and estimated wire loads, and the comparator core is simulated from its drawn layout in every
 bench that holds it.
@@ -20,8 +20,10 @@ bench that holds it.
 - Bottom-plate sampling on low-Vt transmission gates, a top-plate switch that stays off above a 1.62 V
   supply, and drivers scaled with their groups' weight.
 - Switched double-tail comparator whose held decision draws 2.00 nA at most (extracted, ff_hot).
-- 60.19 dB SNDR at -1 dBFS at the worst corner (model), 5.00 uW at tt and 5.74 uW at ff_hot
-  (transistors).
+- 60.19 dB SNDR at -1 dBFS at the worst corner (model), 5.72 uW at tt and 6.59 uW at ff_hot
+  (transistors), and 8.18 uW at tt with the controller.
+- Conversion on request. Between conversions the analog core is parked and the controller's clock is
+  gated, so the macro draws 0.87 uW at 10 kS/s, 0.12 uW at 1 kS/s and 36 nW idle at tt.
 - Supply 1.62 to 1.98 V, -20 to 85 C, no trim.
 
 ## 2. Block diagram
@@ -45,12 +47,12 @@ its old output device at once, moves the plate through a current-limited helper 
 from the edge, and closes the new output device through a gate ramp of a few tens of nanoseconds,
 so no plate is dragged past its rails by the others through the floating top plate. One driver
 settles its 64 units to 0.1 LSB in 55 to 123 ns at the four crossings (unit_drv in the same run),
-inside the 417 ns a bit cycle leaves.
-While SMP is high the output pair is held off by series switches and its gates follow D, so the
-first drive after sampling is on within a nanosecond. The drivers take SMP through one kit buffer
-(sky130_fd_sc_hd__buf_1 on VDD) a side, so they follow the input switches by a few nanoseconds. The top-plate switch topsw pairs a high-Vt
-pMOS with a wide low-Vt nMOS, and no device of the switches and drivers that is off in a held state
-is a short regular-Vt one.
+inside the 417 ns a bit cycle leaves. While SMP is high the output pair is held off by series
+switches and its gates follow D, so the first drive after sampling is on as soon as the series
+switches close. The drivers take SMP through one kit buffer (sky130_fd_sc_hd__buf_1 on VDD) a side,
+so at both edges they follow the input switches by a few nanoseconds. The top-plate switch topsw
+pairs a high-Vt pMOS with a wide low-Vt nMOS, and no device of the switches and drivers that is off
+in a held state is a short regular-Vt one.
 
 ## 3. Pins
 
@@ -90,6 +92,7 @@ differential. The sequence is given below.
 
 | Time | Event |
 |---|---|
+| 0 | A rising clock edge with start high, while idle or at the end of cycle 11, starts cycle 0 |
 | 0 to 2T | SMP and SMPT high. Top plates on VCM, bottom plates track the input, drivers three-state |
 | 1.5T | SMPT falls, the top plates float. This is the sampling instant |
 | 2T | SMP falls, the input switches open, and the drivers set B = 256 |
@@ -107,10 +110,10 @@ tracking lasts at least 1.5T whatever the idle time. data keeps the last code wh
 
 The drivers take SMP through a kit buffer inside the analog core, so at 12T they let go of the
 plates only after the input switches hold them, and at 2T they take hold only after the switches
-open. Letting go first lifted a floating plate through the top plate past VREF (section 8).
+open. Letting go first lifted a floating plate through the top plate past VREF, and the plates' excursion at every corner is given in section 5.
 
-The controller's cocotb testbench in Icarus checks every half cycle of this sequence against a
-Python model, and the phase edges of SMP, SMPT, CKC and valid to the exact clock edge (section 10).
+The controller's cocotb testbench in Icarus checks every half cycle of this sequence, idle spells
+included, against a Python model, and every output change to the exact clock edge (section 10).
 
 ## 5. Electrical characteristics
 
@@ -131,27 +134,42 @@ run.
 
 | Corner | Code error, worst level (LSB) | Model agreement, worst level (LSB) | Levels the model matches exactly | Power, worst level (uW) |
 |---|---:|---:|---:|---:|
-| tt | 0.34 | 1 | 5 of 6 | 5.00 |
-| ss_cold | 0.66 | 1 | 5 of 6 | 4.65 |
-| ss_hot | 0.34 | 1 | 5 of 6 | 4.98 |
-| ff_hot | 0.66 | 1 | 5 of 6 | 5.74 |
+| tt | 0.34 | 1 | 5 of 6 | 5.72 |
+| ss_cold | 0.66 | 0 | 6 of 6 | 5.49 |
+| ss_hot | 0.34 | 1 | 5 of 6 | 6.03 |
+| ff_hot | 0.66 | 1 | 5 of 6 | 6.59 |
 | Limit | 2 at tt, 3 every corner | 1 every corner | | 20 at tt |
 
 The code error and power come from schematic transistors with the extracted comparator, and the
 agreement compares the model with them. Power at ff_hot is not a row of the specification. It is
 1.15 times the tt figure, inside the architecture's factor of 1.5 (section 8).
 
+The plates are held to the architecture's budgets, listed below: no plate more than 0.1 V beyond its
+rails while the drivers switch, the park edge included, apart from the settled first-decision top
+plate, and at most 1.6 fC lost by a top plate over a conversion. The bench plate_swing runs two
+conversions at -0.95 and +0.95 of full scale with the controller's edges from sources, each window
+running on to 100 ns past the park edge, and the first conversion parks with its input moved by 0.95
+of full scale since sampling.
+
+| Corner | Plate beyond its rails (mV) | Top-plate charge lost (fC) |
+|---|---:|---:|
+| tt | 62.0 | 0.004 |
+| ss_cold | 72.7 | 0.005 |
+| ss_hot | 54.5 | 0.345 |
+| ff_hot | 81.7 | 0.330 |
+| Budget | 100 | 1.6 |
+
 The six levels convert at the typical corner as listed below. The ideal centre is
 512 vin / VREF + 511.5, and the model's code is its DC mode with this corner's block figures.
 
 | vin (V) | Code | Ideal centre | Error (LSB) | Model code | Model threshold (mV, at the pins) |
 |---:|---:|---:|---:|---:|---:|
-| -1.425 | 25 | 25.10 | 0.10 | 25 | +0.018 |
-| -0.855 | 220 | 219.66 | 0.34 | 220 | +0.057 |
-| -0.285 | 414 | 414.22 | 0.22 | 415 | -0.851 |
-| 0.285 | 609 | 608.78 | 0.22 | 609 | +0.163 |
-| 0.855 | 803 | 803.34 | 0.34 | 803 | +0.163 |
-| 1.425 | 998 | 997.90 | 0.10 | 998 | -0.705 |
+| -1.425 | 25 | 25.10 | 0.10 | 25 | +0.015 |
+| -0.855 | 220 | 219.66 | 0.34 | 220 | +0.054 |
+| -0.285 | 414 | 414.22 | 0.22 | 415 | -0.852 |
+| 0.285 | 609 | 608.78 | 0.22 | 609 | +0.165 |
+| 0.855 | 803 | 803.34 | 0.34 | 803 | +0.166 |
+| 1.425 | 998 | 997.90 | 0.10 | 998 | -0.702 |
 
 The model's threshold is the comparator's flip point with both arrays and their drivers at its pins,
 at the words of each level's tenth decision, so the kickback into the floating top plates is inside
@@ -163,7 +181,8 @@ mixed band, so the threshold is known to about half a step.
 
 The six levels were also converted at tt by `make reference`, with a time point every 20 ps or less
 over each evaluation and the trapezoidal method (docs/decision-reference.md, commit 084c6c6), and
-each code equals the sign-off settings' code.
+each code equals the sign-off settings' code. That run predates the drivers' release buffer, and the
+sign-off's six codes at tt are the same in both runs. The reference was not run again.
 
 ![DC code error at the six levels over the corners](plots/code-error.png)
 
@@ -201,8 +220,8 @@ noise and mismatch. The figures are listed below.
 
 | Corner | Unit (fF) | Top-plate parasitic (fF) | Attenuation | Threshold at mid-scale (mV) | Noise at the pins (uV rms) | kT/C at the pins (uV rms) | Settling residue | SNDR (dB) | ENOB (bits) |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|---:|
-| tt | 9.999 | 346.9 | 0.937 | -0.795 | 243 | 27.5 | 7.0e-7 | 60.57 | 9.77 |
-| ss_cold | 12.117 | 351.7 | 0.946 | -0.805 | 254 | 23.1 | 1.5e-6 | 60.54 | 9.77 |
+| tt | 9.999 | 346.9 | 0.937 | -0.796 | 243 | 27.5 | 7.0e-7 | 60.57 | 9.77 |
+| ss_cold | 12.117 | 351.7 | 0.946 | +0.113 | 254 | 23.1 | 1.5e-6 | 60.51 | 9.76 |
 | ss_hot | 12.117 | 353.1 | 0.946 | +0.113 | 332 | 27.5 | 3.1e-6 | 60.19 | 9.71 |
 | ff_hot | 8.159 | 342.0 | 0.924 | +0.116 | 261 | 33.1 | 3.9e-7 | 60.46 | 9.75 |
 
@@ -212,8 +231,7 @@ group lowers the model's SNDR to 50.38 to 50.44 dB at the four corners.
 
 ![Model output spectrum at the worst corner](plots/spectrum.png)
 
-The Walden figure of merit, P / (2^ENOB fs), is 57 fJ per conversion step at tt, from the power
-row's worst level (5.00 uW) and the model's ENOB at tt. In the model, noise at the comparator
+The Walden figure of merit is given in section 8. In the model, noise at the comparator
 costs less than the same noise at the input, because a wrong decision leaves an error no larger than
 the residue it was made on.
 
@@ -230,25 +248,70 @@ at these levels.
 
 Average power over the judged conversion is listed below by supply at each corner, from the level
 with the largest total (vin = -1.425 V at every corner). The drivers' share is the VDD power of the
-28 bottom-plate drivers alone, which convert feeds from a supply of their own. Logic power on VDDD
-is excluded.
+28 bottom-plate drivers alone, which convert feeds from a supply of their own, and VDD also feeds
+the comparator, the switch inverters and the two release buffers. Logic power on VDDD is excluded.
 
 | Corner | VDD (uW) | of which drivers (uW) | VREF (uW) | Total (uW) |
 |---|---:|---:|---:|---:|
-| tt | 2.75 | 1.52 | 2.25 | 5.00 |
-| ss_cold | 1.96 | 1.11 | 2.69 | 4.65 |
-| ss_hot | 2.25 | 1.18 | 2.73 | 4.98 |
-| ff_hot | 3.84 | 2.11 | 1.90 | 5.74 |
-| ff_1v62_hot_high | 2.35 | 1.24 | 3.56 | 5.90 |
-| ss_1v62_hot_low | 2.21 | 1.18 | 2.00 | 4.20 |
-| ff_1v98_cold_low | 3.35 | 1.92 | 1.87 | 5.22 |
-| ss_1v98_cold_high | 3.34 | 1.89 | 2.59 | 5.93 |
+| tt | 3.02 | 1.52 | 2.70 | 5.72 |
+| ss_cold | 2.17 | 1.11 | 3.32 | 5.49 |
+| ss_hot | 2.48 | 1.18 | 3.55 | 6.03 |
+| ff_hot | 4.17 | 2.09 | 2.42 | 6.59 |
+| ff_1v62_hot_high | 2.58 | 1.24 | 4.23 | 6.81 |
+| ss_1v62_hot_low | 2.44 | 1.18 | 2.82 | 5.26 |
+| ff_1v98_cold_low | 3.69 | 1.91 | 2.18 | 5.86 |
+| ss_1v98_cold_high | 3.67 | 1.89 | 2.96 | 6.63 |
 
 The specification's limit is 20 uW at tt. The power at ff_hot is 1.15 times that at tt, inside the
 architecture's factor of 1.5, because no device that is off in a held state is a short regular-Vt
-one. The drivers draw 1.02 to 1.52 uW from VDD at tt over the six levels, against the architecture's
-0.6 uW, and most of it is the gate charge of the long limiters that ramp the output gates. This
-miss is listed in signoff/pending.
+one. Against the previous CI run (commit 7bd3f97, 5.00 uW at tt), the power at tt rose by 0.72 uW with
+the drivers' release buffers, 0.27 uW from VDD and 0.45 uW from VREF. The buffers charge the output
+pairs' gates from VDD, and at the park edge the drivers hold the plates for a few nanoseconds while
+the input switches pull them to the input (section 4). The drivers draw 1.01 to 1.52 uW from VDD at tt over the six levels, against the
+architecture's 0.6 uW, and most of it is the gate charge of the long limiters that ramp the output
+gates. This miss is listed in signoff/pending.
+
+Parked after a conversion, the analog core draws the currents below from VDD and VREF, averaged over
+2 to 6 us after the park edge (bench idle). The current still falls slowly in that window, as the
+drivers' pre-drive nodes settle in subthreshold, so the figures read high, and VREF's share is
+negative where those nodes return charge to it.
+
+| Corner | VDD (nA) | VREF (nA) | Total (nA) | Power (nW) |
+|---|---:|---:|---:|---:|
+| tt | 2.17 | 0.07 | 2.24 | 4.0 |
+| ss_cold | 1.83 | 0.12 | 1.95 | 3.2 |
+| ss_hot | 2.69 | -0.21 | 2.48 | 4.0 |
+| ff_hot | 4.79 | -0.74 | 4.05 | 8.4 |
+| Budget | | | 100 | |
+
+The crossings draw 1.91 to 3.41 nA (section 11).
+
+The controller draws 2.46 uW at 100 kS/s and 31.6 nW while idle with its clock running, at the tt
+Liberty (logic_flow, section 10). At the kit's ff_100C_1v95 Liberty, the nearest to ff_hot and 15 C
+hotter, it draws 5.04 uW and 1961 nW, almost all of the idle figure leakage. The macro as a designer
+integrates it, the converter and its controller, therefore draws 8.18 uW at 100 kS/s at tt.
+
+The macro's power at lower rates follows from the energy of a conversion and the idle figures:
+P(f) = P_idle + (P_100k - P_idle) f / 100 kS/s for the converter, and the same for the controller
+with 13 clocked cycles a requested conversion against 12 back to back. The converter's figures are
+the worst level of the table above and the idle bench's, the controller's those of logic_flow. They
+are listed below.
+
+| Corner | Part | 100 kS/s (uW) | 10 kS/s (uW) | 1 kS/s (uW) | Idle (uW) |
+|---|---|---:|---:|---:|---:|
+| tt | converter | 5.72 | 0.576 | 0.061 | 0.004 |
+| tt | controller | 2.46 | 0.295 | 0.058 | 0.032 |
+| tt | macro | 8.18 | 0.871 | 0.119 | 0.036 |
+| ff_hot | converter | 6.59 | 0.666 | 0.074 | 0.008 |
+| ff_hot | controller (ff_100C_1v95) | 5.04 | 2.29 | 1.99 | 1.96 |
+| ff_hot | macro | 11.62 | 2.96 | 2.07 | 1.97 |
+
+At tt the macro comes to 0.12 uW at 1 kS/s, inside the architecture's 0.25 uW. At ff_hot the
+controller's leakage sets the macro's power below about 10 kS/s.
+
+The Walden figure of merit, P / (2^ENOB fs), is 66 fJ per conversion step at tt for the converter,
+from the power row's worst level (5.72 uW) and the model's ENOB at tt (9.77 bits), and 94 fJ with the
+controller.
 
 ## 9. Layout
 
@@ -281,20 +344,20 @@ core latches none of them on an edge. The figures are listed below.
 
 | Row | Figure | Limit |
 |---|---:|---|
-| logic_bench, failed checks (⟨CHECKS⟩ run) | 0 | 0 |
+| logic_bench, failed checks (70606 run) | 0 | 0 |
 | logic_reset, output bits unknown after reset | 0 | 0 |
 | flow_violations, routing DRC violations | 0 | 0 |
-| flow_slack_slow, worst of setup and hold (ns) | ⟨SLOW⟩ | at least 0 |
-| flow_slack_fast, worst of setup and hold (ns) | ⟨FAST⟩ | at least 0 |
-| logic_power, back-to-back conversions, tt Liberty (uW) | ⟨LP⟩ | at most 3 (the project's own) |
-| logic_idle_power, idle with the clock running, tt Liberty (nW) | ⟨LIP⟩ | at most 150 (the project's own) |
+| flow_slack_slow, worst of setup and hold (ns) | 0.341 | at least 0 |
+| flow_slack_fast, worst of setup and hold (ns) | 0.114 | at least 0 |
+| logic_power, back-to-back conversions, tt Liberty (uW) | 2.46 | at most 3 (the project's own) |
+| logic_idle_power, idle with the clock running, tt Liberty (nW) | 31.6 | at most 150 (the project's own) |
 
 The power comes from OpenROAD's report_power on the routed netlist with a nominal extraction, and its
 switching activity from a gate-level Icarus simulation of that netlist with the kit's functional
 models: 20 back-to-back conversions with start held high, and 120 idle cycles with start low after
 one conversion, with comparator decisions drawn from seed 1. The clock port's own net is charged by
 the block's driver and is left out. At the kit's ff_100C_1v95 Liberty, the nearest to ff_hot and 15 C
-hotter, the same activities give ⟨LPH⟩ uW converting and ⟨LIPH⟩ nW idle, almost all of it leakage of
+hotter, the same activities give 5.04 uW converting and 1961 nW idle, almost all of it leakage of
 the 172 cells, about half of it in the 27 flops. The routed block holds 20 dfrtp_1, 7 dfstp_1, 3
 dlclkp_1, 11 clkbuf_1 in the clock tree and 9 hold buffers, all of them on rst_n and start, which
 are static in both activities.
@@ -309,10 +372,11 @@ instead of the tenth decision, fails logic_bench.
 The specification's ranges cross outside the locked corners. signoff/crossings.toml runs four of
 them with the project's own limits (ff and ss at 1.62 V and 85 C and at 1.98 V and -20 C, each with
 high or low passives), in the same run. The worst code error is 1.1 LSB (code 999 at +0.95 of full
-scale, ff_1v98_cold_low), model agreement is at most 1 LSB, SNDR at least 60.04 dB, held current at
-most 1.78 nA, delay at most 2.90 ns and noise at most 353 uV on the extracted comparator, no plate
-goes more than 59 mV beyond its rails, and a top plate loses at most 0.35 fC. The driver's
-three-state droop with its plate at VREF misses its 0.293 mV budget at three crossings (4.29 mV at
+scale, ff_1v98_cold_low), model agreement is at most 1 LSB, SNDR at least 60.16 dB, held current at
+most 1.78 nA, delay at most 2.90 ns and noise at most 353 uV on the extracted comparator. No plate
+goes more than 81.3 mV beyond its rails, at the first drive of a conversion at ff_1v98_cold_low, a top
+plate loses at most 0.35 fC, and the parked core draws at most 3.41 nA. The driver's three-state
+droop with its plate at VREF misses its 0.293 mV budget at three crossings (4.29 mV at
 ff_1v62_hot_high), and the row stands in signoff/pending. docs/crossings.md tabulates every row.
 
 ## 12. Not yet met
@@ -322,10 +386,10 @@ specification and stay open in signoff/pending.
 
 - The comparator delay misses the architecture's 2 ns design target (section 6).
 - The drivers draw 1.52 uW from VDD at tt against the architecture's 0.6 uW (section 8).
-- A convert run takes 70 to 85 CPU-s against the architecture's 60, although the whole CI run takes
-  98.6 CPU-minutes, inside its 120.
+- A convert run took 236 to 343 s of ngspice time in this run against the architecture's 60 CPU-s,
+  and the whole CI run 321.4 CPU-minutes against its 120. On the machine of this run the convert run
+  of the commit before conversion on request takes 244 CPU-s at tt, where the design review measured
+  67.5 CPU-s for the same bench on an earlier machine.
 - A three-state driver with its plate at VREF droops by up to 4.29 mV in 1 us at the crossings,
   against the unit-cell budget of 0.293 mV (section 11).
-- The runt-pulse gate on CKC is covered neither by the cocotb testbench, whose zero-delay RTL makes no
-  runt, nor by static timing, which creates no clock-gating check on it.
 - The DAC, its switches and drivers are not drawn.

@@ -215,10 +215,11 @@ at ss_hot, 85.7 mV at ff_1v62_hot_high and 78.0 mV at ss_1v62_hot_low, and plate
 plates 37 mV at ss_cold, park edges included.
 
 **First drive sharpened by the release buffer.** The first CI run with that buf_2 (commit f528727)
-put plate_swing's worst plate at 95.5 mV at ff_1v98_cold_low, against 59 mV before, at 14T + 2.3 ns,
+put plate_swing's worst plate at 95.5 mV at ff_1v98_cold_low, against 41.7 mV there before, at 14T + 2.3 ns,
 the first drive of the second conversion. The output pair's first drive is not ramped, and SMP's slow
 edge on 28 gates had been slowing it. A buf_1 gives the drivers' Z a slower edge, and plate_swing
-then reads 81.3 mV there and 72.7 mV at ss_cold, with the scratch park case at 93.6 mV at ss_hot. A
+then reads 81.3 mV there and 72.7 mV at ss_cold, with the scratch park case at 93.6 mV at ss_hot.
+The first drive stays sharper than before at the fast cold crossing, inside the 0.1 V budget. A
 delay cell (dlygate4sd1_1) gave 82.1 mV at ff_1v98_cold_low and was not kept (scratch runs of
 `signoff sim` at those corners).
  For a few nanoseconds the drivers still hold while the switches pull
@@ -270,6 +271,10 @@ argument, so with the kit's cell models added it is no longer a bare `.so`. The 
 only the kit cells that the sources name, with the primitives they use, reads them as a Verilator
 library, and looks for the library by its new name.
 
+**Start cases on code boundaries.** The first start cases of the cocotb bench drew inputs that sat
+exactly on a code boundary (0 V, and 64.5 k LSB for some k), where the Python model's ideal code is
+decided by rounding, and its own check failed them. The inputs sit half an LSB from every boundary.
+
 **CKC held through a reset.** An asynchronous reset while CKC is high leaves CKC high
 until the next rising clock edge, up to 417 ns, because the clock gate's latch holds its enable
 through the clock's high phase (an Icarus run of sar_ctrl with reset at 3433 ns, CKC low at 3750 ns).
@@ -304,8 +309,8 @@ rounds up. The worst code error at tt fell from 0.66 to 0.34 LSB, and at the cro
 0.66 to 1.1 LSB (ff_1v98_cold_low, +0.95 of full scale), within the 3 LSB limit.
 
 **Idle current read while it still falls.** The idle bench averages the parked core's VDD and VREF
-current from 2 to 6 us after the park edge. The second half of that window reads 8 to 28 % below the
-first at every corner and crossing, because in each driver whose D fell during the conversion the
+current from 2 to 6 us after the park edge. The second half of that window reads 9 to 28 % below the
+first at every corner and crossing (CI run of 8a9fa94), because in each driver whose D fell during the conversion the
 node behind the long pre-drive limiters charges in subthreshold (a scratch run at tt fell from 3.0 nA
 at 2 us to 0.73 nA at 29 us). The figure therefore reads above the settled current, and both halves
 are printed. Loose tolerances (reltol 2e-3, trtol 20 or 50) cut the run by a third but moved the VREF

@@ -66,7 +66,7 @@ below.
 | G1 | With the trapezoidal method at a 10 ns step the latch rings, and a close decision in the whole-converter decks goes the wrong way (high at -1.63 mV, low at +1.51 mV at the pins, tt) | DC rows, model thresholds and agreement rest on solver error of about 0.7 LSB | Every deck that decides a residue integrates with gear, and the threshold deck also at trtol = 1, with a priming decision before each measured one and steps of about 0.9 mV, past the comparator's own 0.45 mV repeatability. The threshold search fails when its decisions are not monotonic in the sweep. A reference run with a time point every 20 ps over each evaluation checks the sign-off settings' codes | `make reference` (docs/decision-reference.md), the threshold tests in tests/test_model.py, and every DC row, agreement and SNDR run again in CI |
 | G2 | Short regular-Vt pMOS that are off in a held state leak 37 nA each at ff_hot (six in each drv, one in each switch inverter) | 6.7 uW of the 12.1 uW drawn from VDD at ff_hot | No device that is off in a held state is a short regular-Vt one in drv, tgate and topsw (high-Vt, or at least 0.35 um long) | tests/test_cells.py on the tgate and topsw netlists, and convert's power at ff_hot against tt |
 | G3 | The drivers' ramps drew more from VDD than the arrays take from VREF (2.57 uW at tt), their helpers drifted from 0.76 to 1.14 in ratio, and each convert run took 155 to 187 CPU-s | Power and CI time | A driver of 18 devices: the old output device opens at once, a current-limited helper moves the plate from the edge, and the new output device closes through a gate ramp. convert prints the drivers' VDD share | power_drv_uw of convert at every corner (datasheet section 8), plate_swing at every corner and crossing. The share is above the 0.6 uW budget and stands in the pending list |
-| G4 | The controller draws 5.3 to 5.6 uW in the flow's report, with 8 clkbuf_16 and 34 cells counted as hold buffers forced by a zero output minimum delay. The flow log shows those 34 as port buffers (clkdlybuf4s15) that ORFS inserts at every port, and three real hold buffers from rst_n's zero minimum input delay | The macro's power is twice the converter's | Ports left unbuffered, clkbuf_1 in the clock tree, no minimum output delay toward the analog core, and the kit's clock gate (sky130_fd_sc_hd__dlclkp) for the registers, the result register and CKC, which stops the clock while idle (conversion on request) | logic_flow's power_uw and idle_power_nw (rows logic_power and logic_idle_power, gate-level activity of the routed netlist at the tt Liberty), the cocotb start cases of logic_bench, and idle_current of the idle bench at every corner and crossing |
+| G4 | The controller draws 5.3 to 5.6 uW in the flow's report, with 8 clkbuf_16 and 34 cells counted as hold buffers forced by a zero output minimum delay. The flow log shows those 34 as port buffers (clkdlybuf4s15) that ORFS inserts at every port, and three real hold buffers from rst_n's zero minimum input delay | The macro's power is twice the converter's | Ports left unbuffered, clkbuf_1 in the clock tree, no minimum output delay toward the analog core, and the kit's clock gate (sky130_fd_sc_hd__dlclkp) for the registers, the result register and CKC, which stops the clock while idle (conversion on request) | logic_flow's power_uw and idle_power_nw (rows logic_power and logic_idle_power, gate-level activity of the routed netlist at the tt Liberty, 2.46 uW and 31.6 nW in the CI run of 8a9fa94), the cocotb start cases of logic_bench, and idle_current of the idle bench at every corner and crossing (at most 4.05 nA) |
 | G5 | The model-spread comparison ran on ten seeds of a record made before the sign-off's start-up file and with the errors of G1 | The comparison cannot settle anything | Both runs on the same seeds, at least 20, compared as sigmas with their 90 % confidence intervals | `make mismatch` and `make model-spread` (docs/mismatch-codes.md, docs/model-spread.md) |
 | G6 | CI took 191 CPU-minutes, about 100 minutes on two cores | CI over its limit on a smaller machine | The simpler driver, a shorter threshold sweep, and the convert deck at a 20 ns step and a relative tolerance of 2e-3, which the reference confirms | The README records the user and system time of a clean-clone .ci/run |
 
@@ -74,13 +74,13 @@ below.
 
 | Id | Failing case | Severity | Fix | Test or run that covers it |
 |---|---|---|---|---|
-| P1 | One dfrtp_1 clocked at 1.2 MHz costs 56 nW in the tt Liberty, so 39 flops cost 2.2 uW before any clock tree, against a 1.5 uW budget, and one dlclkp_1 on the running clock costs 48 nW against a 50 nW idle budget | Budgets that the kit's cells cannot meet | 3 uW converting and 150 nW idle. The controller clocks 17 flops while converting, its 10-bit result register once a conversion, and CKC's gate from the gated clock | logic_power and logic_idle_power of logic_flow in signoff/namquill.toml |
+| P1 | One dfrtp_1 clocked at 1.2 MHz costs 56 nW in the tt Liberty, so 39 flops cost 2.2 uW before any clock tree, against a 1.5 uW budget, and one dlclkp_1 on the running clock costs 48 nW against a 50 nW idle budget | Budgets that the kit's cells cannot meet | 3 uW converting and 150 nW idle. The controller clocks 17 flops while converting, its 10-bit result register once a conversion, and CKC's gate from the gated clock | logic_power and logic_idle_power of logic_flow in signoff/namquill.toml (2.46 uW and 31.6 nW, CI run of 8a9fa94) |
 | P3 | 48 convert runs at 90 CPU-s are 72 CPU-minutes, and the rest of the run took 41 to 67 before the idle bench and the drawn cells' configurations | CI over 120 CPU-minutes | 120 CPU-minutes for the whole run and 60 CPU-s for a convert run, threshold search included | The README's measured CPU time of .ci/run, and the convert_cpu item of the pending list while a run exceeds 60 CPU-s |
 
 ## 8. Review of the decisions and drivers landing
 
 | Id | Failing case | Severity | Fix | Test or run that covers it |
 |---|---|---|---|---|
-| H1 | At the park edge the drivers let go of the plates before the input switches hold them, because one buf_2 drove SMP into 28 output-pair gates and 20 switches with an 11 ns edge at ss_cold. With the word of code 257 held and the input moved from -0.74 to +1.425 V after sampling, BP8 rose 187 mV above VREF at ss_cold, and plate_swing's own window ended before the park edge | A floating plate lifted past VREF and VDD on every park | The drivers take SMP through a kit buffer on VDD inside the analog core, so they let go after the switches hold and take hold after they open, and SMP loads only the switches. The same case gives 93.6 mV at ss_hot with the buf_1 kept there, and 75.0 to 92.8 mV at ss_cold, ss_hot and two crossings with a buf_2, which sharpened the first drive (design notes, section 2) | plate_swing at every corner and crossing, its windows carried to 12T + 100 ns for both conversions, the first parking with its input moved by 0.95 of full scale since sampling (plate_excursion) |
-| H2 | A clean clone's .ci/run took 109.6 CPU-minutes, a convert run 67.5 CPU-s, and extracted switches and drivers would add about 16 % | CI over 120 CPU-minutes on two cores | The CPU time of each part is printed by .ci/run and recorded in the README. Fewer driver devices wait for the driver of H3 | The README's measured CPU time by part, and the convert_cpu item of the pending list |
+| H1 | At the park edge the drivers let go of the plates before the input switches hold them, because one buf_2 drove SMP into 28 output-pair gates and 20 switches with an 11 ns edge at ss_cold. With the word of code 257 held and the input moved from -0.74 to +1.425 V after sampling, BP8 rose 187 mV above VREF at ss_cold, and plate_swing's own window ended before the park edge | A floating plate lifted past VREF and VDD on every park | The drivers take SMP through a kit buffer on VDD inside the analog core, so they let go after the switches hold and take hold after they open, and SMP loads only the switches. The same case gives 93.6 mV at ss_hot with the buf_1 kept there, and 75.0 to 92.8 mV at ss_cold, ss_hot and two crossings with a buf_2, which sharpened the first drive (design notes, section 2) | plate_swing at every corner and crossing, its windows carried to 12T + 100 ns for both conversions, the first parking with its input moved by 0.95 of full scale since sampling (plate_excursion, at most 81.7 mV at the corners and 81.3 mV at the crossings in the CI run of 8a9fa94) |
+| H2 | A clean clone's .ci/run took 109.6 CPU-minutes, a convert run 67.5 CPU-s, and extracted switches and drivers would add about 16 % | CI over 120 CPU-minutes on two cores | The CPU time of each part is printed by .ci/run and recorded in the README. Fewer driver devices wait for the driver of H3 | The README's measured CPU time by part (321.4 CPU-minutes in the CI run of 8a9fa94, on a machine where the earlier commit's convert run takes 3.6 times the CPU the review measured), and the convert_cpu and ci_cpu items of the pending list |
 | H3 | The drivers' VDD share is the channel charge of the four long limiters that ramp the output gates, 181 and 104 fC a D cycle on the two sides at tt | 1.5 uW from VDD against a 0.6 uW budget | Ramps whose delay comes from a current, with a shared bias and its start-up bench. Not built yet, because it is a new driver with its own plate, droop and settling runs | drv_vdd_share of the pending list, with power_drv_uw of convert at every corner |
