@@ -89,7 +89,9 @@ XTN VDD VSS VCM TOPN SMPT topsw
 * The drivers take SMP through a kit buffer, so they release the plates only
 * after the input switches hold them and engage only after the switches open.
 * With SMP on every driver directly, the drivers released first, and a held
-* plate was lifted through the top plate 187 mV above VREF at ss_cold.
+* plate was lifted through the top plate 187 mV above VREF at ss_cold. A buf_1
+* rather than a buf_2, because the first drive after sampling is not ramped
+* and a faster enable edge sharpened it to 95 mV past a rail at ff, 1.98 V.
 XBZP SMP VSS VSS VDD VDD ZP sky130_fd_sc_hd__buf_1
 XBZN SMP VSS VSS VDD VDD ZN sky130_fd_sc_hd__buf_1
 
@@ -130,6 +132,7 @@ CWTOPP TOPP VSS 5f
 CWTOPN TOPN VSS 5f
 * control nets from the logic buffers
 CWSMP SMP VSS 40f
+* drivers' enable, 14 drivers a side
 CWZP ZP VSS 20f
 CWZN ZN VSS 20f
 CWSMPT SMPT VSS 15f
