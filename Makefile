@@ -74,7 +74,7 @@ pytest: build
 signoff: build
 	@set -o pipefail; for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue;; esac; \
-	    TIMEFORMAT="cpu time of $$config: %R s wall, %U s user, %S s system"; \
+	    $(call CPU_TIME,$$config); \
 	    time signoff run $$config 2>&1 | tee build/$$(basename $$config .toml).signoff.log; \
 	    tail -n 1 build/$$(basename $$config .toml).signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)\b' || exit 1; \
 	done
