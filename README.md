@@ -37,9 +37,9 @@ on 2026-12-26 (`.ci/run` on a clean clone with an empty HOME and ../shared besid
 passed, SIGNOFF PASS for comparator and namquill and SIGNOFF OPEN for crossings), which the
 datasheet and the tables in docs/ name. The commits after 8a9fa94 change documents, comments and the
 texts of signoff/pending only, and a second clean-clone run, of commit 90e3d7a, passed with the same
-verdicts in 44 min 2 s and 320.6 CPU-minutes (19080 s user and 158 s system). The one
-later change outside documents is a Makefile recipe that expands to the same commands. The comparator rows
-are simulated on the drawn core's extracted netlist, and the DAC, switches, drivers and kit gates on
+verdicts in 44 min 2 s and 320.6 CPU-minutes (19080 s user and 158 s system). The one later change
+outside documents is a Makefile recipe that expands to the same commands. The comparator rows are
+simulated on the drawn core's extracted netlist, and the DAC, switches, drivers and kit gates on
 their schematics with junction areas and estimated wire loads.
 
 | Row | Limit | Figure | Worst at | Source |
