@@ -13,7 +13,7 @@ RTL          := rtl/sar_cosim.sv rtl/sar_ctrl.sv
 KIT_VERILOG  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 KIT_MODELS   := $(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v
 
-.PHONY: all setup build netlists cosim layout layout-plot check pytest signoff pending demo ron noise-devices mismatch model-spread reference logic flow plots crossings kickback clean
+.PHONY: all setup build netlists cosim layout extracted layout-plot check pytest signoff pending demo ron noise-devices mismatch model-spread reference logic flow plots crossings extracted-table kickback clean
 
 all: build
 
@@ -24,7 +24,7 @@ all: build
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
-build: netlists cosim layout
+build: netlists cosim layout extracted
 
 netlists: $(NETLISTS)
 
@@ -38,22 +38,32 @@ build/cells/%.spice: cells/%.sch cells/%.sym
 
 cosim: $(COSIM)
 
-# drawn comparator core, GDS under build/layout only
+# drawn cells, GDS under build/layout only; each script sources the helpers
 MAGICRC      := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN        := comparator tgate topsw drv
 
-layout: build/layout/comparator.gds
+layout: $(DRAWN:%=build/layout/%.gds)
 
-build/layout/comparator.gds: layout/comparator.tcl
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p $(@D)
 	@rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) $< > $(@D)/comparator.magic.log 2>&1 \
-	    || { cat $(@D)/comparator.magic.log; exit 1; }
-	@test -s $@ || { cat $(@D)/comparator.magic.log; exit 1; }
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > $(@D)/$*.magic.log 2>&1 \
+	    || { cat $(@D)/$*.magic.log; exit 1; }
+	@test -s $@ || { cat $(@D)/$*.magic.log; exit 1; }
 
-# picture of the drawn core, committed with this generator
-layout-plot: docs/comparator-layout.png
+# each drawn cell as the benches outside the sign-off simulate it, written by
+# the sign-off's own extraction from the cell's configuration
+extracted: $(DRAWN:%=build/extracted/%.spice)
 
-docs/comparator-layout.png: build/layout/comparator.gds layout/plot_layout.py
+build/extracted/%.spice: build/layout/%.gds build/cells/%.spice signoff/%.toml
+	signoff extract signoff/$*.toml $* > build/layout/$*.extract.log 2>&1 \
+	    || { cat build/layout/$*.extract.log; exit 1; }
+	@test -s $@ || { cat build/layout/$*.extract.log; exit 1; }
+
+# pictures of the drawn cells, committed with this generator
+layout-plot: $(DRAWN:%=docs/%-layout.png)
+
+docs/%-layout.png: build/layout/%.gds layout/plot_layout.py
 	klayout -zz -r layout/plot_layout.py -rd gds=$< -rd png=$@
 
 $(COSIM): $(RTL) $(KIT_MODELS) rtl/build_cosim.sh
@@ -73,7 +83,7 @@ pytest: build
 
 signoff: build
 	@set -o pipefail; for config in signoff/*.toml; do \
-	    case $$config in *.limits.toml) continue;; esac; \
+	    case $$config in *.limits.toml|*.corners.toml) continue;; esac; \
 	    $(call CPU_TIME,$$config); \
 	    time signoff run $$config 2>&1 | tee build/$$(basename $$config .toml).signoff.log; \
 	    tail -n 1 build/$$(basename $$config .toml).signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)\b' || exit 1; \
@@ -127,6 +137,12 @@ plots:
 crossings: build
 	-signoff run signoff/crossings.toml
 	$(PYTHON) benches/crossings_table.py --out docs/crossings.md
+
+# the converter with its leaf cells extracted against a schematic run, from
+# the sign-off folders of both (SCHEMATIC_RUN, and build/signoff), in docs
+extracted-table:
+	$(PYTHON) benches/extracted_table.py --schematic $(SCHEMATIC_RUN) --schematic-name "$(SCHEMATIC_NAME)" \
+	    --extracted-name "$(EXTRACTED_NAME)" --out docs/extracted.md
 
 # kickback at every corner and crossing, read from the last sign-off runs
 kickback:

@@ -129,28 +129,28 @@ xinvq  cmp  0 0 vddd vddd q_load   sky130_fd_sc_hd__inv_1
 xinvqb cmpb 0 0 vddd vddd cmp_load sky130_fd_sc_hd__inv_1
 cload  q_load 0 2f
 
+* ------------------------------------------------------------------------------
+* Top-plate capacitance probe
+* ------------------------------------------------------------------------------
+* A 1 V step through 5 fF onto each top plate, and back, after the last
+* decision. The step the plate takes gives the capacitance that its leakage
+* discharges.
+.param cprobe = 5f
+vprobe probe 0 pwl(0 0 {23.5*tc+100n} 0 {23.5*tc+101n} 1 {23.5*tc+300n} 1 {23.5*tc+301n} 0)
+cprobep probe xadc.topp {cprobe}
+cproben probe xadc.topn {cprobe}
+.csparam cprobe = {cprobe}
+
 * gear, because the trapezoidal method at 10 ns rings in the latch
 .options method=gear
 
 .control
 set num_threads=1
-save v(vdd) v(vref) v(vcm) v(ckc) v(xadc.topp) v(xadc.topn)
+save v(vdd) v(vref) v(vcm) v(ckc) v(cmp) v(xadc.topp) v(xadc.topn)
 + v(xadc.bp9) v(xadc.bp8) v(xadc.bp7) v(xadc.bp6) v(xadc.bp5)
 + v(xadc.bp4) v(xadc.bp3) v(xadc.bp2) v(xadc.bp1) v(xadc.bp0)
 + v(xadc.bn9) v(xadc.bn8) v(xadc.bn7) v(xadc.bn6) v(xadc.bn5)
 + v(xadc.bn4) v(xadc.bn3) v(xadc.bn2) v(xadc.bn1) v(xadc.bn0)
-+ @m.xadc.xtp.xmp.msky130_fd_pr__pfet_01v8_hvt[id]
-+ @m.xadc.xtp.xmp.msky130_fd_pr__pfet_01v8_hvt[ibd]
-+ @m.xadc.xtp.xmp.msky130_fd_pr__pfet_01v8_hvt[igidl]
-+ @m.xadc.xtp.xmn.msky130_fd_pr__nfet_01v8_lvt[id]
-+ @m.xadc.xtp.xmn.msky130_fd_pr__nfet_01v8_lvt[ibs]
-+ @m.xadc.xtp.xmn.msky130_fd_pr__nfet_01v8_lvt[igisl]
-+ @m.xadc.xtn.xmp.msky130_fd_pr__pfet_01v8_hvt[id]
-+ @m.xadc.xtn.xmp.msky130_fd_pr__pfet_01v8_hvt[ibd]
-+ @m.xadc.xtn.xmp.msky130_fd_pr__pfet_01v8_hvt[igidl]
-+ @m.xadc.xtn.xmn.msky130_fd_pr__nfet_01v8_lvt[id]
-+ @m.xadc.xtn.xmn.msky130_fd_pr__nfet_01v8_lvt[ibs]
-+ @m.xadc.xtn.xmn.msky130_fd_pr__nfet_01v8_lvt[igisl]
 tran 10n 20.2u
 
 * ---- windows of the two conversions
@@ -238,34 +238,59 @@ if excursion_bottom_mv > excursion_mv
 end
 print excursion_bottom_mv excursion_top_mv excursion_mv
 
-* ---- top-plate charge lost through the open switch
-* The switch's pMOS drain and nMOS source sit on the plate. Their channel,
-* junction and GIDL currents are summed as the current out of the plate, and
-* their charge currents are left out because they return with the voltage.
-* The integral starts 50 ns after SMPT falls, past the switch's own injection,
-* and ends with the conversion. The probes need topsw as a schematic, because
-* an extracted netlist renumbers its devices.
-let out_p = @m.xadc.xtp.xmp.msky130_fd_pr__pfet_01v8_hvt[id]+@m.xadc.xtp.xmp.msky130_fd_pr__pfet_01v8_hvt[ibd]-@m.xadc.xtp.xmp.msky130_fd_pr__pfet_01v8_hvt[igidl]
-+            -@m.xadc.xtp.xmn.msky130_fd_pr__nfet_01v8_lvt[id]-@m.xadc.xtp.xmn.msky130_fd_pr__nfet_01v8_lvt[ibs]+@m.xadc.xtp.xmn.msky130_fd_pr__nfet_01v8_lvt[igisl]
-let out_n = @m.xadc.xtn.xmp.msky130_fd_pr__pfet_01v8_hvt[id]+@m.xadc.xtn.xmp.msky130_fd_pr__pfet_01v8_hvt[ibd]-@m.xadc.xtn.xmp.msky130_fd_pr__pfet_01v8_hvt[igidl]
-+            -@m.xadc.xtn.xmn.msky130_fd_pr__nfet_01v8_lvt[id]-@m.xadc.xtn.xmn.msky130_fd_pr__nfet_01v8_lvt[ibs]+@m.xadc.xtn.xmn.msky130_fd_pr__nfet_01v8_lvt[igisl]
-meas tran lost_p_a integ out_p from=$&open_a to=$&end_a
-meas tran lost_n_a integ out_n from=$&open_a to=$&end_a
-meas tran lost_p_b integ out_p from=$&open_b to=$&end_b
-meas tran lost_n_b integ out_n from=$&open_b to=$&end_b
-let charge_loss_topp_fc = 1e15*abs(lost_p_a)
-if abs(lost_p_b) > abs(lost_p_a)
-  let charge_loss_topp_fc = 1e15*abs(lost_p_b)
+* ---- top-plate charge lost, from the nets
+* Each bit cycle's drift is read after its decision, once the bottom plates
+* and the comparator's first stage have settled, and is taken for the whole
+* cycle. A decision leaves the first stage on one side discharging slowly,
+* which pulls that side's plate by up to 170 uV through the input devices
+* and returns at reset, so a plate's drift is read only after the decisions
+* that leave its own side still: CMP low for TOPP, high for TOPN. Before its
+* decision the plate moves with the input pair's floating sources instead.
+let probe_before = 23.5*tclk+98n
+let probe_after  = 23.5*tclk+104n
+let losses = 0*vector(2)
+let farads = 0*vector(2)
+foreach sign 1 -1
+  let side  = $sign
+  let index = (1-side)/2
+  let plate = (1+side)/2*v(xadc.topp)+(1-side)/2*v(xadc.topn)
+  meas tran top_before find plate at=$&probe_before
+  meas tran top_after  find plate at=$&probe_after
+  let farads[index] = cprobe*(1/(top_after-top_before)-1)
+  foreach offset 0 12
+    let start = $offset
+    let drift = 0
+    let read  = 0
+    let cycle = 2
+    while cycle <= 11
+      let held_from = (cycle+start+0.5)*tclk+60n
+      let held_to   = (cycle+start+1)*tclk-10n
+      meas tran decided    find v(cmp) at=$&held_to
+      meas tran drift_from find plate at=$&held_from
+      meas tran drift_to   find plate at=$&held_to
+      if side*(vhalf-decided) > 0
+        let drift = drift+(drift_to-drift_from)*tclk/(held_to-held_from)
+        let read  = read+1
+      end
+      let cycle = cycle+1
+    end
+    if read > 0
+      let drift = abs(drift*10/read)
+    end
+    if drift > losses[index]
+      let losses[index] = drift
+    end
+  end
 end
-let charge_loss_topn_fc = 1e15*abs(lost_n_a)
-if abs(lost_n_b) > abs(lost_n_a)
-  let charge_loss_topn_fc = 1e15*abs(lost_n_b)
-end
+let top_cap_p_pf        = 1e12*farads[0]
+let top_cap_n_pf        = 1e12*farads[1]
+let charge_loss_topp_fc = 1e15*farads[0]*losses[0]
+let charge_loss_topn_fc = 1e15*farads[1]*losses[1]
 let charge_loss_fc = charge_loss_topp_fc
 if charge_loss_topn_fc > charge_loss_fc
   let charge_loss_fc = charge_loss_topn_fc
 end
-print charge_loss_topp_fc charge_loss_topn_fc charge_loss_fc
+print top_cap_p_pf top_cap_n_pf charge_loss_topp_fc charge_loss_topn_fc charge_loss_fc
 
 * ---- differential kickback, TOPP - TOPN over 0.5 ns from the CKC edge
 * kick_first_mv and kick_last_mv belong to vin = +1.425 V, the _minus figures

@@ -35,6 +35,15 @@ print err_up_mv err_down_mv
 meas tran t_up_s   trig at=202n targ v(out) val=1.4997 td=202n rise=1
 meas tran t_down_s trig at=702n targ v(out) val=0.0003 td=702n fall=1
 
+* settling time, the last instant OUT is off its rail by more than 0.1 LSB
+let late_up   = (abs(v(out)-v(vrefs)) gt 0.293m) * (time gt 202n) * (time lt 700n) * time
+let late_down = (abs(v(out)) gt 0.293m) * (time gt 702n) * (time lt 1200n) * time
+let t_settle_ns = 1e9*(vecmax(late_up)-202n)
+if vecmax(late_down)-702n > vecmax(late_up)-202n
+  let t_settle_ns = 1e9*(vecmax(late_down)-702n)
+end
+print t_settle_ns
+
 * VREF charge while OUT falls is crowbar current alone
 meas tran q_fall integ i(vvref) from=700n to=1117n
 let q_cross_fc = -1e15 * q_fall

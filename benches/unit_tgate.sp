@@ -15,9 +15,14 @@ xsin vdd 0 in b9 vdd tgate
 xcin 0 b9 sky130_fd_pr__cap_mim_m3_1 W=2.086 L=2.086 m=256 mult=256
 cwin b9 0 128f
 
+* ---- on-resistance: S at VDD, 1 uA through the gate, B swept over the input range
+xron vdd 0 ra rb vdd tgate
+iron 0 ra 1u
+vron rb 0 0
+
 .control
 set num_threads=1
-save v(b9)
+save v(b9) v(ra) v(rb)
 tran 1n 6600n
 
 * input switch, 1.25 us after each step
@@ -36,5 +41,12 @@ meas tran t_in_up_s     trig at=102n  targ v(b9) val=1.499707 td=102n rise=1
 meas tran t_in_down_s   trig at=1402n targ v(b9) val=0.000293 td=1402n fall=1
 meas tran t_in_mid_lo_s trig at=2702n targ v(b9) val=0.899707 td=2702n rise=1
 meas tran t_in_mid_hi_s trig at=5302n targ v(b9) val=0.900293 td=5302n fall=1
+
+* worst on-resistance over 0 to 1.5 V
+dc vron 0 1.5 0.01
+let ron = (v(ra)-v(rb))/1u
+meas dc ron_max max ron
+let ron_max_kohm = ron_max/1000
+print ron_max_kohm
 .endc
 .end

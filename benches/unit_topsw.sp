@@ -42,9 +42,14 @@ xshf vdd 0 cmd topf so topsw
 xcf  topf bf sky130_fd_pr__cap_mim_m3_1 W=2.086 L=2.086 m=512 mult=512
 cwf  topf 0 250f
 
+* ---- leakage: switch open, plate held at VCM + 0.71 V ----------------------------
+vcmk cmk  0 {vcm}
+vtpk topk 0 {vcm+0.71}
+xslk vdd 0 cmk topk 0 topsw
+
 .control
 set num_threads=1
-save v(toph) v(topl) v(topu) v(topd) v(topf) v(cms)
+save v(toph) v(topl) v(topu) v(topd) v(topf) v(cms) i(vtpk)
 tran 1n 10000n
 
 * reset, 1.25 us after the switch closes
@@ -58,6 +63,15 @@ print err_top_high_mv err_top_low_mv
 * time to 0.1 LSB (0.293 mV)
 meas tran t_top_high_s trig at=102n targ v(toph) val=1.000293 td=102n fall=1
 meas tran t_top_low_s  trig at=102n targ v(topl) val=0.999707 td=102n rise=1
+
+* reset time, the last instant either plate is off VCM by more than 0.1 LSB
+let late_h = (abs(v(toph)-v(cms)) gt 0.293m) * (time gt 102n) * (time lt 1400n) * time
+let late_l = (abs(v(topl)-v(cms)) gt 0.293m) * (time gt 102n) * (time lt 1400n) * time
+let t_reset_ns = 1e9*(vecmax(late_h)-102n)
+if vecmax(late_l) > vecmax(late_h)
+  let t_reset_ns = 1e9*(vecmax(late_l)-102n)
+end
+print t_reset_ns
 
 * step left on the plate as the switch opens, before the bottom plates move
 meas tran v_open_a find v(topu) at=290n
@@ -79,5 +93,10 @@ meas tran v_f_a find v(topf) at=600n
 meas tran v_f_b find v(topf) at=1433n
 let droop_first_cycle_mv = 1000 * (v_f_b - v_f_a)
 print droop_first_cycle_mv
+
+* leakage from the held plate, the source's current averaged over the last us
+meas tran i_leak avg i(vtpk) from=9000n to=10000n
+let i_leak_pa = 1e12*abs(i_leak)
+print i_leak_pa
 .endc
 .end

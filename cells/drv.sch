@@ -235,12 +235,12 @@ is off while D is low} 860 560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=MPZ
 L=0.35
 W=16
-nf=1
+nf=4
 mult=1
-ad=4.64
-pd=32.58
-as=4.64
-ps=32.58
+ad=2.32
+pd=17.16
+as=3.48
+ps=25.74
 nrd=0.0181 nrs=0.0181
 sa=0 sb=0 sd=0
 model=pfet_01v8
@@ -250,19 +250,19 @@ C {devices/lab_pin.sym} 1180 0 0 0 {name=lMPZ_g lab=Z}
 C {devices/lab_pin.sym} 1220 30 0 1 {name=lMPZ_d lab=X}
 C {devices/lab_pin.sym} 1220 -30 0 1 {name=lMPZ_s lab=VREF}
 C {devices/lab_pin.sym} 1220 0 0 1 {name=lMPZ_b lab=VREF}
-T {16 / 0.35: wide, because SMP's
-logic buffer drives its gate,
-and at VDD it holds it off
-above VREF} 1260 -40 0 0 0.2 0.2 {}
+T {16 / 0.35 in four fingers:
+wide, because SMP's logic
+buffer drives its gate, and at
+VDD it holds it off above VREF} 1260 -40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 200 0 0 {name=MPO
 L=0.35
 W=10
-nf=1
+nf=2
 mult=1
-ad=2.9
-pd=20.58
+ad=1.45
+pd=10.58
 as=2.9
-ps=20.58
+ps=21.16
 nrd=0.029 nrs=0.029
 sa=0 sb=0 sd=0
 model=pfet_01v8
@@ -272,10 +272,11 @@ C {devices/lab_pin.sym} 1180 200 0 0 {name=lMPO_g lab=PG}
 C {devices/lab_pin.sym} 1220 230 0 1 {name=lMPO_d lab=OUT}
 C {devices/lab_pin.sym} 1220 170 0 1 {name=lMPO_s lab=X}
 C {devices/lab_pin.sym} 1220 200 0 1 {name=lMPO_b lab=VREF}
-T {10 / 0.35 in series with MPZ:
-1.9 kOhm against the n side's
-1.7 kOhm at tt, so the
-comparator's kickback stays
+T {10 / 0.35 in two fingers with
+OUT on the shared drain, in
+series with MPZ: 1.9 kOhm against
+the n side's 1.7 kOhm at tt, so
+the comparator's kickback stays
 common mode (6 / 0.35 and 3.6 kOhm
 gave code 24 for 25.1)} 1260 160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 400 0 0 {name=MNO

@@ -38,12 +38,12 @@ up to about 0.9 V} 140 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 0 0 0 {name=MP
 L=1
 W=8
-nf=1
+nf=2
 mult=1
-ad=2.32
-pd=16.58
+ad=1.16
+pd=8.58
 as=2.32
-ps=16.58
+ps=17.16
 nrd=0.0362 nrs=0.0362
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
@@ -54,7 +54,8 @@ C {devices/lab_pin.sym} 720 30 0 1 {name=lMP_720_30 lab=B}
 C {devices/lab_pin.sym} 720 -30 0 1 {name=lMP_720_m30 lab=A}
 C {devices/lab_pin.sym} 720 0 0 1 {name=lMP_720_0 lab=VDD}
 T {8 / 1 lvt: carries the inputs above about 0.9 V. L = 1 is longer
-than an input switch needs, and the gate still meets its budget} 640 60 0 0 0.2 0.2 {}
+than an input switch needs, and the gate still meets its budget.
+Two fingers, with B on the shared middle column} 640 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 250 0 0 {name=MNI
 L=0.35
 W=1
@@ -98,9 +99,3 @@ T {0.42 / 1 hvt: off while sampling, where a regular-Vt
 rises over a few ns when SMP falls, so the p switch's
 channel charge reaches a small plate slowly enough for its
 driver to hold it (135 mV above VREF with a 1.5 / 0.15)} 640 310 0 0 0.2 0.2 {}
-C {devices/capa.sym} 200 450 0 0 {name=CWSB
-m=1
-value=2f}
-C {devices/lab_pin.sym} 200 420 0 0 {name=lCWSBp lab=SB}
-C {devices/lab_pin.sym} 200 480 0 0 {name=lCWSBm lab=VSS}
-T {estimated wire load} 240 440 0 0 0.2 0.2 {}

@@ -20,12 +20,12 @@ C {devices/ipin.sym} -40 -120 0 0 {name=p5 lab=S}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 0 0 0 {name=MN
 L=0.15
 W=100
-nf=1
+nf=8
 mult=1
-ad=29
-pd=200.58
-as=29
-ps=200.58
+ad=20.125
+pd=128.22
+as=16.5
+ps=102.64
 nrd=0.0029 nrs=0.0029
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
@@ -36,16 +36,17 @@ C {devices/lab_pin.sym} 220 -30 0 1 {name=lMN_220_m30 lab=A}
 C {devices/lab_pin.sym} 220 30 0 1 {name=lMN_220_30 lab=B}
 C {devices/lab_pin.sym} 220 0 0 1 {name=lMN_220_0 lab=VSS}
 T {100 / 0.15 lvt: 19 kOhm at VCM at ss_cold, for
-plates below VCM and the last millivolts of every reset} 140 60 0 0 0.2 0.2 {}
+plates below VCM and the last millivolts of every reset.
+8 fingers, B on the 4 inner diffusions only} 140 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 700 0 0 0 {name=MP
 L=0.18
 W=16
-nf=1
+nf=2
 mult=1
-ad=4.64
-pd=32.58
-as=4.64
-ps=32.58
+ad=2.4
+pd=16.6
+as=4.72
+ps=33.18
 nrd=0.0181 nrs=0.0181
 sa=0 sb=0 sd=0
 model=pfet_01v8_hvt
@@ -57,7 +58,8 @@ C {devices/lab_pin.sym} 720 -30 0 1 {name=lMP_720_m30 lab=A}
 C {devices/lab_pin.sym} 720 0 0 1 {name=lMP_720_0 lab=VDD}
 T {16 / 0.18 hvt: 0.05 mV left 1.25 us after the kick at ss_cold,
 where L = 0.5 left 1.6 mV. L = 0.15 leaks 0.4 nA with the plate
-0.09 V above a 1.62 V supply at ff and 85 C, five times as much} 640 60 0 0 0.2 0.2 {}
+0.09 V above a 1.62 V supply at ff and 85 C, five times as much.
+2 fingers, B on the middle diffusion} 640 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 250 0 0 {name=MNI
 L=0.35
 W=1
@@ -99,9 +101,3 @@ SB falls to 10 % in 0.5 ns at ss_cold} 140 310 0 0 0.2 0.2 {}
 T {1.5 / 0.15 hvt: off while sampling, where a regular-Vt
 0.84 / 0.15 leaked 37 nA at ff_hot. The same as in
 tgate, SB rises to 90 % in 1 ns at ss_cold} 640 310 0 0 0.2 0.2 {}
-C {devices/capa.sym} 200 450 0 0 {name=CWSB
-m=1
-value=2f}
-C {devices/lab_pin.sym} 200 420 0 0 {name=lCWSBp lab=SB}
-C {devices/lab_pin.sym} 200 480 0 0 {name=lCWSBm lab=VSS}
-T {estimated wire load} 240 440 0 0 0.2 0.2 {}

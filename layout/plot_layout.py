@@ -1,5 +1,5 @@
 # ==============================================================================
-# plot_layout.py   PNG of the drawn comparator core
+# plot_layout.py   PNG of a drawn cell
 # ==============================================================================
 
 # gds and png come from KLayout's -rd options. It must run with -zz, because
@@ -9,9 +9,8 @@ import os
 
 import pya
 
-WIDTH  = 420
-HEIGHT = 880
-LAYERS = os.path.expandvars("$PDK_ROOT/sky130A/libs.tech/klayout/tech/sky130A.lyp")
+LONGER_SIDE = 880
+LAYERS      = os.path.expandvars("$PDK_ROOT/sky130A/libs.tech/klayout/tech/sky130A.lyp")
 
 view = pya.LayoutView()
 view.load_layout(gds, 0)
@@ -20,4 +19,8 @@ view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.max_hier()
 view.zoom_fit()
-view.save_image(png, WIDTH, HEIGHT)
+
+# image in the cell's own proportions
+box = view.cellview(0).layout().top_cell().dbbox()
+scale = LONGER_SIDE / max(box.width(), box.height())
+view.save_image(png, max(int(box.width() * scale), 200), max(int(box.height() * scale), 200))

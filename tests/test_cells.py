@@ -17,6 +17,8 @@ CASES = ROOT / "tests" / "cases"
 # locked corners, then the crossings of the specification's ranges
 CORNER_FILES = (ROOT / "signoff" / "namquill.limits.toml", ROOT / "signoff" / "crossings.toml")
 CELLS = ("cdac", "tgate", "drv", "topsw")
+# simulated from their layouts, as the sign-off's configurations do
+DRAWN = ("tgate", "drv", "topsw")
 
 # 0.1 LSB of a 1.5 V reference over 512
 TENTH_LSB_MV = 0.1 * 1500 / 512
@@ -73,9 +75,12 @@ def corner(name):
 
 
 def cell_text(cell):
-    path = ROOT / "build" / "cells" / f"{cell}.spice"
+    if cell in DRAWN:
+        path = ROOT / "build" / "extracted" / f"{cell}.spice"
+    else:
+        path = ROOT / "build" / "cells" / f"{cell}.spice"
     if not path.is_file():
-        pytest.fail(f"{path} is missing; run 'make netlists' first")
+        pytest.fail(f"{path} is missing; run 'make build' first")
     text = path.read_text().replace("**.subckt", ".subckt").replace("**.ends", ".ends")
     return re.sub(r"^\.end\s*$", "", text, flags=re.M)
 

@@ -317,6 +317,22 @@ are printed. Loose tolerances (reltol 2e-3, trtol 20 or 50) cut the run by a thi
 figure at tt from -35 pA to between -109 and +423 pA, so the deck keeps the default tolerances and
 only lets the step grow to 50 ns while parked, where `meas avg` overshoots its window by one step.
 
+**Charge loss read from device currents.** plate_swing took the top plates' charge loss by
+integrating topsw's channel, junction and GIDL currents through @m probes, which an extracted
+netlist renumbers. The figure now comes from nets: each plate's drift in a held window of each bit
+cycle, scaled to the cycle, summed over the conversion and multiplied by the plate's capacitance,
+which a 1 V step through 5 fF onto the plate measures after the last decision. Two choices of window
+failed first (scratch runs on schematic cells, signoff sim plate_swing). Windows after every decision
+read 13 to 15 fC at tt, ss_hot and ff_hot against 0.004 to 0.35 fC from the device currents, because
+after a decision the first stage on one side discharges slowly and pulls that side's plate up by
+about 167 uV through the input devices, and the charge comes back at reset. Windows before the
+decision read 4.5 fC at tt, because the input pair's sources float during reset and charge through
+the devices, which pulls both plates in the same way. Each plate is now read only after the
+decisions that leave its own side still (CMP low for TOPP, high for TOPN), which gave 0.081, 0.110
+and 0.058 fC at tt, ss_hot and ff_hot against 0.004, 0.129 and 0.125 fC from the device currents in
+the same runs. The figure resolves about 0.1 fC, against the 1.6 fC budget. ngspice's `vector(2)`
+holds 0 and 1, not zeros, which first gave the N plate's loss as its whole capacitance.
+
 ## 5. Comparator layout
 
 Figures in this section come from `signoff extract signoff/comparator.toml comparator` and from
@@ -428,3 +444,28 @@ transient at tt. The transient's step is set by the circuit's edges, not by trun
 3 and 12 gave the same 6610 points), so the sign-off deck steps at up to 20 ns with a relative
 tolerance of 2e-3, which took 46 CPU-s with the same codes at 0.285 and -1.425 V and supply currents
 within 1 %. The reference keeps ngspice's defaults.
+
+## 7. Switch and driver layout
+
+Figures in this section come from `signoff extract` and `signoff run` on signoff/tgate.toml,
+signoff/topsw.toml and signoff/drv.toml (`make layout`), and from `signoff sim` of the unit benches.
+
+**Labels moved off metal1.** A port label placed over a tap's contacts was moved by Magic from
+metal1 to the contact layer ("Moving label ... to viali"), and the rail lost its port. The tags sit
+beside the contacts.
+
+**Gate contacts on alternate sides.** With more than one finger at a short length, the kit's
+generator places the gate contacts alternately above and below the fingers, because both cannot fit
+on one side. tgate's nMOS stays one 4 um finger with its contacts on the S strap, and topsw's nMOS
+(8 fingers) and pMOS (2 fingers) have a metal1 gate strap at each end, joined at the side.
+
+**Leakage of the fingered top-plate nMOS.** The kit's model shifts the threshold from the instance's
+width, so topsw's nMOS as one instance of 100 um with nf = 8 in the schematic and as eight extracted
+12.5 um fingers leak differently: 69.1 pA against 82.3 pA at ff and 1.62 V, 85 C, with the plate at
+VCM + 0.71 V, where the geometry of both netlists agrees. The sign-off judges the extracted netlist.
+
+**Top-plate reset near its budget.** The first limit for topsw's reset, 400 ns, was set before the
+figure was read. The reset of a whole array from 0.75 V off VCM to 0.1 LSB takes 934 ns on the
+schematic and 961 ns extracted at ss_cold, where the 100 um nMOS has about 19 kOhm at VCM. The row
+holds it to the 1.25 us of tracking less 100 ns for the edges of SMPT.
+
