@@ -469,3 +469,26 @@ figure was read. The reset of a whole array from 0.75 V off VCM to 0.1 LSB takes
 schematic and 961 ns extracted at ss_cold, where the 100 um nMOS has about 19 kOhm at VCM. The row
 holds it to the 1.25 us of tracking less 100 ns for the edges of SMPT.
 
+**Driver rules met while drawing.** The first drv floorplan, with the gate switches under the
+limiters' north rail, had no room left to route and was replaced by one with the switches in two
+rows at the south, the four 18 um limiters turned vertical above them and the output row with its
+VREF well to the north. DRC then found a metal1 notch under a limiter's pad (met1.2), limiters more
+than 15 um from a tap (LU.2, LU.3), a tap strip too close to a rail's tap (li.3 and contact spacing),
+a via1 on an nMOS gate contact 0.115 um from the device's columns (met1.2), facing gate contacts of
+the n and p rows (poly.2) and MPG's diffusion on the VDD rail's tap (diff/tap.3, nsd.5). The jog was
+lowered, VSS rails were put at both ends of the n limiters with an n-tap strip in the VDD well, the
+strip was ended short of the rail, gate vias moved onto stubs, the rows were moved apart and the rail
+was raised. MNO and MNZ could not share one diffusion with their gates on opposite sides, because
+the generator gives every finger both contacts once both are asked for, so they are two devices.
+
+**Driver settling extracted.** drv_settle reads 157.6 ns at ss_cold on the drawn driver against
+122 ns on its schematic, and 111.7, 166.1 and 85.5 ns at tt, ss_hot and ff_hot (signoff run
+signoff/drv.toml), within the 300 ns row.
+
+**A planted driver fault that the row does not see.** MPO drawn at a fifth of its width (2 um in one
+finger) moved only the rising edge (100.2 to 122.9 ns at ss_cold), and the falling edge, set by NG's
+ramp, gives the figure, so drv_settle did not change (157.1 against 157.6 ns at ss_cold). Even a
+0.42 um MPO gave only 236 ns in a schematic run. The fault stays in signoff/drv.toml as a listed
+miss, and a second one, the first PG limiter with its gate on its own drain, leaves PG a threshold
+above ground and is caught at tt, ss_cold and ss_hot (455, 498 and 380 ns).
+
