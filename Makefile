@@ -101,7 +101,7 @@ demo: build
 	signoff sim $(CONFIG) convert --corner tt --at vin=-1.425,-0.855,-0.285,0.285,0.855,1.425
 
 # input and top-plate switch on-resistance at ss_cold, recorded in docs
-ron: netlists
+ron: extracted
 	$(PYTHON) benches/switch_ron.py --corner ss_cold --out docs/switch-ron.md
 
 # input-pair currents at the .noise state against the transient, schematic only

@@ -15,7 +15,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "namquill.limits.toml"
-NETLIST = ROOT / "build" / "cells" / "tgate.spice"
+# the drawn cell as the sign-off extracts it (make extracted)
+NETLIST = ROOT / "build" / "extracted" / "tgate.spice"
 
 SWEEP_START = 0.0
 SWEEP_STOP = 1.5
@@ -121,7 +122,7 @@ def parse_table(text, expected):
 def run_sweep(netlist_path, cell, corner, pdk_root, folder):
     netlist_path = Path(netlist_path)
     if not netlist_path.is_file():
-        raise SweepError(f"{netlist_path} is missing; run 'make netlists' first")
+        raise SweepError(f"{netlist_path} is missing; run 'make build' first")
     library = Path(pdk_root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
     if not library.is_file():
         raise SweepError(f"{library} is missing")
@@ -162,7 +163,7 @@ def settling_time(ohms, farads):
 def render(rows, corner, cell):
     worst_volts, worst_ohms = worst(rows)
     vcm_ohms = at_volts(rows, VCM)[1]
-    sweep = (f"The on-resistance of the {cell} cell is taken from its schematic netlist in a DC sweep at "
+    sweep = (f"The on-resistance of the {cell} cell is taken from its extracted netlist in a DC sweep at "
              f"{corner['name']} ({corner['process']}, {corner['vdd']:g} V, {corner['temp']:g} C), with S tied to "
              f"VDD and a {PROBE_VOLTS * 1e3:g} mV difference across the gate. Each value is that difference over "
              "the current it draws. The table below lists the sweep over the input range of the bottom-plate "

@@ -4,46 +4,46 @@
 
 ## 1. Sweep
 
-The on-resistance of the tgate cell is taken from its schematic netlist in a DC sweep at ss_cold
+The on-resistance of the tgate cell is taken from its extracted netlist in a DC sweep at ss_cold
 (ss, 1.62 V, -20 C), with S tied to VDD and a 1 mV difference across the gate. Each value is that
 difference over the current it draws. The table below lists the sweep over the input range of the
 bottom-plate switches.
 
 | Input (V) | On-resistance (kOhm) |
 |----------:|---------------------:|
-|      0.00 |                 0.22 |
-|      0.05 |                 0.23 |
-|      0.10 |                 0.24 |
-|      0.15 |                 0.25 |
-|      0.20 |                 0.26 |
-|      0.25 |                 0.27 |
-|      0.30 |                 0.29 |
-|      0.35 |                 0.30 |
-|      0.40 |                 0.33 |
-|      0.45 |                 0.36 |
-|      0.50 |                 0.40 |
-|      0.55 |                 0.46 |
-|      0.60 |                 0.55 |
-|      0.65 |                 0.68 |
-|      0.70 |                 0.94 |
-|      0.75 |                 1.49 |
-|      0.80 |                 2.94 |
-|      0.85 |                 6.79 |
-|      0.90 |                11.22 |
-|      0.95 |                 9.80 |
-|      1.00 |                 7.15 |
-|      1.05 |                 5.42 |
-|      1.10 |                 4.32 |
-|      1.15 |                 3.59 |
-|      1.20 |                 3.08 |
-|      1.25 |                 2.70 |
-|      1.30 |                 2.41 |
-|      1.35 |                 2.18 |
-|      1.40 |                 2.00 |
-|      1.45 |                 1.86 |
-|      1.50 |                 1.73 |
+|      0.00 |                 0.19 |
+|      0.05 |                 0.19 |
+|      0.10 |                 0.20 |
+|      0.15 |                 0.21 |
+|      0.20 |                 0.22 |
+|      0.25 |                 0.23 |
+|      0.30 |                 0.25 |
+|      0.35 |                 0.27 |
+|      0.40 |                 0.29 |
+|      0.45 |                 0.33 |
+|      0.50 |                 0.37 |
+|      0.55 |                 0.43 |
+|      0.60 |                 0.51 |
+|      0.65 |                 0.65 |
+|      0.70 |                 0.91 |
+|      0.75 |                 1.46 |
+|      0.80 |                 2.90 |
+|      0.85 |                 6.71 |
+|      0.90 |                11.12 |
+|      0.95 |                 9.84 |
+|      1.00 |                 7.25 |
+|      1.05 |                 5.51 |
+|      1.10 |                 4.40 |
+|      1.15 |                 3.66 |
+|      1.20 |                 3.13 |
+|      1.25 |                 2.74 |
+|      1.30 |                 2.44 |
+|      1.35 |                 2.21 |
+|      1.40 |                 2.02 |
+|      1.45 |                 1.87 |
+|      1.50 |                 1.75 |
 
-The worst value is 11.22 kOhm at 0.90 V, and at 1 V it is 7.15 kOhm. The top plates reset to VCM
+The worst value is 11.12 kOhm at 0.90 V, and at 1 V it is 7.25 kOhm. The top plates reset to VCM
 through topsw, whose settling is judged by its own unit bench.
 
 ## 2. Settling
@@ -54,5 +54,5 @@ against the sampling window.
 
 | Load (pF) | Time constant (ns) | Time to 0.1 LSB (ns) | Window (ns) |
 |----------:|-------------------:|---------------------:|------------:|
-|      2.56 |               31.3 |                267.3 |        1250 |
-|      5.12 |               62.6 |                534.6 |        1250 |
+|      2.56 |               31.0 |                265.0 |        1250 |
+|      5.12 |               62.1 |                530.0 |        1250 |
