@@ -109,7 +109,7 @@ def code_error_plot(found, label, out):
     axes.set_ylim(0, 3.3)
     axes.grid(alpha=0.3)
     axes.legend(fontsize=7, ncol=3)
-    axes.set_title("DC code error against the ideal code centre, schematic transistors", fontsize=9)
+    axes.set_title("DC code error against the ideal code centre, extracted cells and schematic arrays", fontsize=9)
     finish(axes.figure, label, out)
 
 

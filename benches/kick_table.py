@@ -50,7 +50,7 @@ def main():
         "bench plate_swing at the first and the last decision of a conversion at +0.95 and -0.95 of full",
         f"scale. The figures below come from the runs of `signoff run signoff/namquill.toml` and",
         f"`signoff run signoff/crossings.toml` at commit {commit()}, read on {date.today().isoformat()} by",
-        "`make kickback` (schematic DAC, switches and drivers, extracted comparator). One LSB is 2.93 mV. The shift at the",
+        "`make kickback` (schematic capacitor arrays, extracted comparator, switches and drivers). One LSB is 2.93 mV. The shift at the",
         "last decision is a code-dependent error. The error model takes its systematic offset from a threshold run with both arrays and their drivers at the comparator pins (model_offset_mv of convert), so this kickback is inside that figure.",
         "",
         "| Corner | Process | Supply (V) | Temperature (C) | First, +0.95 (mV) | Last, +0.95 (mV) | First, -0.95 (mV) | Last, -0.95 (mV) |",

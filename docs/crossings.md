@@ -1,7 +1,7 @@
 # Namquill at the crossings
 
 The four crossings of the supply, temperature and passive ranges that the locked corners leave out
-were run by `signoff run signoff/crossings.toml` at commit 8a9fa94, verdict OPEN,
+were run by `signoff run signoff/crossings.toml` at commit 0074006, verdict OPEN,
 and tabulated on 2026-12-26 by `make crossings`. The corners are listed below.
 
 | Corner | Process | Supply (V) | Temperature (C) | Passives |
@@ -18,32 +18,32 @@ Each figure below is the one that run printed. A cell left empty had no value, w
 | comp_hold_current |  | at most 100 | nA | 1.777 | 1.135 | 0.7503 | 0.7964 | pass |
 | comp_delay |  | at most 5 | ns | 2.347 | 2.902 | 1.521 | 2.106 | pass |
 | comp_noise |  | at most 800 | uV | 315.6 | 352.7 | 201.1 | 185.5 | pass |
-| dc_code_error | vin=-1.425 | at most 3 | LSB | 0.1 | 0.1 | 0.1 | 0.1 | pass |
-| dc_code_error | vin=-0.855 | at most 3 | LSB | 0.34 | 0.34 | 0.66 | 0.66 | pass |
+| dc_code_error | vin=-1.425 | at most 3 | LSB | 0.1 | 0.1 | 1.1 | 0.1 | pass |
+| dc_code_error | vin=-0.855 | at most 3 | LSB | 0.34 | 0.34 | 0.66 | 0.34 | pass |
 | dc_code_error | vin=-0.285 | at most 3 | LSB | 0.22 | 0.22 | 0.22 | 0.22 | pass |
 | dc_code_error | vin=0.285 | at most 3 | LSB | 0.22 | 0.22 | 0.22 | 0.22 | pass |
-| dc_code_error | vin=0.855 | at most 3 | LSB | 0.34 | 0.66 | 0.66 | 0.66 | pass |
-| dc_code_error | vin=1.425 | at most 3 | LSB | 0.1 | 0.1 | 1.1 | 0.1 | pass |
-| model_agreement | vin=-1.425 | at most 1 | LSB | 0 | 1 | 0 | 0 | pass |
-| model_agreement | vin=-0.855 | at most 1 | LSB | 0 | 0 | 1 | 0 | pass |
+| dc_code_error | vin=0.855 | at most 3 | LSB | 0.34 | 0.34 | 0.66 | 0.66 | pass |
+| dc_code_error | vin=1.425 | at most 3 | LSB | 0.1 | 0.1 | 1.1 | 1.1 | pass |
+| model_agreement | vin=-1.425 | at most 1 | LSB | 0 | 0 | 1 | 0 | pass |
+| model_agreement | vin=-0.855 | at most 1 | LSB | 0 | 0 | 1 | 1 | pass |
 | model_agreement | vin=-0.285 | at most 1 | LSB | 0 | 0 | 0 | 0 | pass |
 | model_agreement | vin=0.285 | at most 1 | LSB | 0 | 0 | 0 | 0 | pass |
-| model_agreement | vin=0.855 | at most 1 | LSB | 0 | 0 | 0 | 0 | pass |
-| model_agreement | vin=1.425 | at most 1 | LSB | 0 | 0 | 1 | 0 | pass |
-| sndr |  | at least 56 | dB | 60.34 | 60.16 | 60.64 | 60.73 | pass |
-| plate_excursion |  | at most 100 | mV | 58.12 | 45.13 | 81.32 | 73.51 | pass |
-| top_charge_loss |  | at most 1.6 | fC | 0.3516 | 0.3399 | 0.002184 | 0.002183 | pass |
-| idle_current |  | at most 100 | nA | 3.414 | 2.536 | 1.914 | 2.299 | pass |
+| model_agreement | vin=0.855 | at most 1 | LSB | 1 | 1 | 0 | 0 | pass |
+| model_agreement | vin=1.425 | at most 1 | LSB | 0 | 0 | 0 | 1 | pass |
+| sndr |  | at least 56 | dB | 60.34 | 60.15 | 60.66 | 60.73 | pass |
+| plate_excursion |  | at most 100 | mV | 61.05 | 36.33 | 85.7 | 97.22 | pass |
+| top_charge_loss |  | at most 1.6 | fC | 0.1585 | 0.1996 | 0.02626 | 0.02761 | pass |
+| idle_current |  | at most 100 | nA | 3.354 | 2.588 | 2.232 | 2.394 | pass |
 | input_switch_rise |  | at most 0.293 | mV | 0 | 0 | 0 | 0 | pass |
-| input_switch_fall |  | at most 0.293 | mV | 4.519e-06 | 3.735e-06 | 5.83e-06 | 2.126e-05 | pass |
+| input_switch_fall |  | at most 0.293 | mV | 7.725e-06 | 1.723e-05 | 5.366e-05 | 9.529e-06 | pass |
 | input_switch_mid_low |  | at most 0.293 | mV | 0 | 0 | 0 | 0 | pass |
 | input_switch_mid_high |  | at most 0.293 | mV | 0 | 0 | 0 | 0 | pass |
-| top_reset_high |  | at most 0.293 | mV | -0.0001 | -0.0001 | 0 | 0 | pass |
-| top_reset_low |  | at most 0.293 | mV | 0.0001 | 0.0001 | 0 | 0 | pass |
-| top_droop_high |  | at most 0.293 | mV | -0.165 | -0.13 | -0.003 | -0.002 | pass |
-| top_droop_low |  | at most 0.293 | mV | 0.0003 | -0.0697 | 0.0027 | 0.0022 | pass |
-| top_droop_first |  | at most 0.293 | mV | -0.009 | -0.009 | 0 | 0 | pass |
-| driver_rise |  | at most 0.293 | mV | 0.076 | 0.001 | 0 | 0 | pass |
-| driver_fall |  | at most 0.293 | mV | 0.002046 | 0.004345 | 0.0001079 | 0.0004322 | pass |
-| driver_droop_high |  | at most 0.293 | mV | -4.289 | -0.915 | -0.523 | -0.177 | fail |
-| driver_droop_low |  | at most 0.293 | mV | 0.06861 | 0.169 | 0.03994 | 0.02701 | pass |
+| top_reset_high |  | at most 0.293 | mV | 0 | -0.0001 | 0 | 0 | pass |
+| top_reset_low |  | at most 0.293 | mV | 0 | 0.0001 | 0 | 0 | pass |
+| top_droop_high |  | at most 0.293 | mV | -0.095 | -0.058 | -0.025 | -0.017 | pass |
+| top_droop_low |  | at most 0.293 | mV | 0.0313 | -0.0256 | 0.0022 | 0.0018 | pass |
+| top_droop_first |  | at most 0.293 | mV | -0.006 | -0.006 | -0.003 | -0.001 | pass |
+| driver_rise |  | at most 0.293 | mV | 0.073 | 0.001 | 0 | 0 | pass |
+| driver_fall |  | at most 0.293 | mV | 0.003211 | 0.006195 | 0.0001842 | 0.0007054 | pass |
+| driver_droop_high |  | at most 0.293 | mV | -5.842 | -0.981 | -0.043 | -0.009 | fail |
+| driver_droop_low |  | at most 0.293 | mV | 0.1607 | 0.4328 | 0.07917 | 0.07062 | fail |

@@ -492,3 +492,14 @@ ramp, gives the figure, so drv_settle did not change (157.1 against 157.6 ns at 
 miss, and a second one, the first PG limiter with its gate on its own drain, leaves PG a threshold
 above ground and is caught at tt, ss_cold and ss_hot (455, 498 and 380 ns).
 
+**Three-state droop at ground past its crossing row.** The first clean-clone CI run with the three
+cells extracted (commit a30cc8d) stopped on signoff/crossings.toml: a driver left three-state with
+its plate at ground drifted up 0.433 mV in 1 us at ss_1v62_hot_low, against the row's 0.293 mV and
+0.169 mV on the schematic (CI run of 8a9fa94), and the next run, of 0074006, gave the same figure.
+The plate starts 3.8 mV below ground after the
+three-state edge and relaxes toward it. The drawn driver adds 1.65 fF of wiring between OUT and the
+node X between MPZ and MPO, which floats once MPZ is off, and 0.46 fF between OUT and PG, so their
+drift reaches the plate. No mend has been tried yet. The row stands in signoff/pending beside the
+droop at VREF, and like it guards no operating state, because a driver is three-state only while its
+input switch holds the plate.
+

@@ -75,12 +75,14 @@ below.
 | Id | Failing case | Severity | Fix | Test or run that covers it |
 |---|---|---|---|---|
 | P1 | One dfrtp_1 clocked at 1.2 MHz costs 56 nW in the tt Liberty, so 39 flops cost 2.2 uW before any clock tree, against a 1.5 uW budget, and one dlclkp_1 on the running clock costs 48 nW against a 50 nW idle budget | Budgets that the kit's cells cannot meet | 3 uW converting and 150 nW idle. The controller clocks 17 flops while converting, its 10-bit result register once a conversion, and CKC's gate from the gated clock | logic_power and logic_idle_power of logic_flow in signoff/namquill.toml (2.46 uW and 31.6 nW, CI run of 8a9fa94) |
+| P2 | plate_swing took the top plates' charge loss from topsw's device currents through @m probes, which an extracted netlist renumbers, so plate_excursion and top_charge_loss would have no figure at any corner or crossing once topsw is drawn | Two plate rows void | The charge loss comes from nets, set up and compared before topsw was drawn: each plate's drift in the held part of each bit cycle after a decision that leaves its own side of the comparator still, scaled to the cycle and summed over the conversion, times the plate's capacitance, measured by a 1 V step through 5 fF. On schematic cells it read 0.081, 0.110 and 0.058 fC at tt, ss_hot and ff_hot against 0.004, 0.129 and 0.125 fC from the device currents (design notes, section 4) | plate_swing at every corner and crossing with topsw extracted (top_charge_loss at most 0.228 fC at the corners and 0.200 fC at the crossings, plate_excursion at most 80.1 and 97.2 mV, CI run of 0074006) |
 | P3 | 48 convert runs at 90 CPU-s are 72 CPU-minutes, and the rest of the run took 41 to 67 before the idle bench and the drawn cells' configurations | CI over 120 CPU-minutes | 120 CPU-minutes for the whole run and 60 CPU-s for a convert run, threshold search included | The README's measured CPU time of .ci/run, and the convert_cpu item of the pending list while a run exceeds 60 CPU-s |
+| P4 | unit_tgate, unit_drv and unit_topsw loaded their cell with cdac, which a configuration holding that cell alone does not supply, and unit_drv hung all 256 B9 units on one driver | Every corner and fault of a drawn cell's own configuration would crash | The unit benches load their cell with the kit's cap_mim_m3_1 directly, with the units it drives in the converter (256 for tgate on B9, 512 for topsw, 64 for drv), since commit 060294a | signoff/tgate.toml, signoff/topsw.toml and signoff/drv.toml, each with its cell alone, its row at the four locked corners and its planted faults (tgate_ron 11.0 kOhm, topsw_reset 961 ns, topsw_leak 82 pA, drv_settle 166 ns at worst, CI run of 0074006) |
 
 ## 8. Review of the decisions and drivers landing
 
 | Id | Failing case | Severity | Fix | Test or run that covers it |
 |---|---|---|---|---|
 | H1 | At the park edge the drivers let go of the plates before the input switches hold them, because one buf_2 drove SMP into 28 output-pair gates and 20 switches with an 11 ns edge at ss_cold. With the word of code 257 held and the input moved from -0.74 to +1.425 V after sampling, BP8 rose 187 mV above VREF at ss_cold, and plate_swing's own window ended before the park edge | A floating plate lifted past VREF and VDD on every park | The drivers take SMP through a kit buffer on VDD inside the analog core, so they let go after the switches hold and take hold after they open, and SMP loads only the switches. The same case gives 93.6 mV at ss_hot with the buf_1 kept there, and 75.0 to 92.8 mV at ss_cold, ss_hot and two crossings with a buf_2, which sharpened the first drive (design notes, section 2) | plate_swing at every corner and crossing, its windows carried to 12T + 100 ns for both conversions, the first parking with its input moved by 0.95 of full scale since sampling (plate_excursion, at most 81.7 mV at the corners and 81.3 mV at the crossings in the CI run of 8a9fa94) |
-| H2 | A clean clone's .ci/run took 109.6 CPU-minutes, a convert run 67.5 CPU-s, and extracted switches and drivers would add about 16 % | CI over 120 CPU-minutes on two cores | The CPU time of each part is printed by .ci/run and recorded in the README. Fewer driver devices wait for the driver of H3 | The README's measured CPU time by part (321.4 CPU-minutes in the CI run of 8a9fa94, on a machine where the earlier commit's convert run takes 3.6 times the CPU the review measured), and the convert_cpu and ci_cpu items of the pending list |
+| H2 | A clean clone's .ci/run took 109.6 CPU-minutes, a convert run 67.5 CPU-s, and extracted switches and drivers would add about 16 % | CI over 120 CPU-minutes on two cores | The CPU time of each part is printed by .ci/run and recorded in the README. Fewer driver devices wait for the driver of H3 | The README's measured CPU time by part (321.4 CPU-minutes in the CI run of 8a9fa94, and 448.4 with the switches and drivers extracted in the CI run of 0074006, where the 48 convert runs took 347 CPU-minutes, 47 % more than with the comparator alone extracted, on a machine where the earlier commit's convert run takes 3.6 times the CPU the review measured), and the convert_cpu and ci_cpu items of the pending list |
 | H3 | The drivers' VDD share is the channel charge of the four long limiters that ramp the output gates, 181 and 104 fC a D cycle on the two sides at tt | 1.5 uW from VDD against a 0.6 uW budget | Ramps whose delay comes from a current, with a shared bias and its start-up bench. Not built yet, because it is a new driver with its own plate, droop and settling runs | drv_vdd_share of the pending list, with power_drv_uw of convert at every corner |
