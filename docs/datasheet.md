@@ -7,11 +7,12 @@ comparator, and a SystemVerilog controller runs the binary search. In the compar
 under the low-Vt input pair are gated from the opposite first-stage node, so the losing branch opens
 once the decision is made and a held decision costs only leakage.
 
-Every figure below comes from one run, the CI run of commit 8a9fa94 (`.ci/run` on a clean clone with an
-empty HOME, 44 min 25 s on 8 cores, 321.4 CPU-minutes), unless the text names another. Each figure says whether it comes from
-the error model, from schematics or from the extracted comparator core. Schematics carry junction
-areas and estimated wire loads, and the comparator core is simulated from its drawn layout in every
-bench that holds it.
+Every figure below comes from one run, the CI run of commit 0074006 (`.ci/run` on a clean clone with an
+empty HOME, 63 min 53 s on 8 cores, 448.4 CPU-minutes), unless the text names another. Each figure says
+whether it comes from the error model, from schematics or from extracted layouts. The comparator core,
+the input switch tgate, the top-plate switch topsw and the bottom-plate driver drv are simulated from
+their extracted layouts in every bench that holds them. The capacitor arrays and the kit gates are
+schematic, with junction areas, and the arrays and the core's wiring carry estimated wire loads.
 
 ## 1. Features
 
@@ -20,10 +21,10 @@ bench that holds it.
 - Bottom-plate sampling on low-Vt transmission gates, a top-plate switch that stays off above a 1.62 V
   supply, and drivers scaled with their groups' weight.
 - Switched double-tail comparator whose held decision draws 2.00 nA at most (extracted, ff_hot).
-- 60.19 dB SNDR at -1 dBFS at the worst corner (model), 5.72 uW at tt and 6.59 uW at ff_hot
-  (transistors), and 8.18 uW at tt with the controller.
+- 60.19 dB SNDR at -1 dBFS at the worst corner (model), 6.22 uW at tt and 7.21 uW at ff_hot
+  (transistors), and 8.68 uW at tt with the controller.
 - Conversion on request. Between conversions the analog core is parked and the controller's clock is
-  gated, so the macro draws 0.87 uW at 10 kS/s, 0.12 uW at 1 kS/s and 36 nW idle at tt.
+  gated, so the macro draws 0.92 uW at 10 kS/s, 0.12 uW at 1 kS/s and 36 nW idle at tt.
 - Supply 1.62 to 1.98 V, -20 to 85 C, no trim.
 
 ## 2. Block diagram
@@ -46,7 +47,7 @@ drivers, 64 units a driver, and the smaller groups one each. When its bit change
 its old output device at once, moves the plate through a current-limited helper of about 18 to 33 uA
 from the edge, and closes the new output device through a gate ramp of a few tens of nanoseconds,
 so no plate is dragged past its rails by the others through the floating top plate. One driver
-settles its 64 units to 0.1 LSB in 55 to 123 ns at the four crossings (unit_drv in the same run),
+settles its 64 units to 0.1 LSB in 61 to 158 ns at the four crossings (unit_drv in the same run),
 inside the 417 ns a bit cycle leaves. While SMP is high the output pair is held off by series
 switches and its gates follow D, so the first drive after sampling is on as soon as the series
 switches close. The drivers take SMP through one kit buffer (sky130_fd_sc_hd__buf_1 on VDD) a side,
@@ -134,29 +135,32 @@ run.
 
 | Corner | Code error, worst level (LSB) | Model agreement, worst level (LSB) | Levels the model matches exactly | Power, worst level (uW) |
 |---|---:|---:|---:|---:|
-| tt | 0.34 | 1 | 5 of 6 | 5.72 |
-| ss_cold | 0.66 | 0 | 6 of 6 | 5.49 |
-| ss_hot | 0.34 | 1 | 5 of 6 | 6.03 |
-| ff_hot | 0.66 | 1 | 5 of 6 | 6.59 |
+| tt | 0.34 | 0 | 6 of 6 | 6.22 |
+| ss_cold | 0.66 | 0 | 6 of 6 | 5.96 |
+| ss_hot | 0.34 | 1 | 5 of 6 | 6.55 |
+| ff_hot | 0.66 | 1 | 5 of 6 | 7.21 |
 | Limit | 2 at tt, 3 every corner | 1 every corner | | 20 at tt |
 
-The code error and power come from schematic transistors with the extracted comparator, and the
-agreement compares the model with them. Power at ff_hot is not a row of the specification. It is
-1.15 times the tt figure, inside the architecture's factor of 1.5 (section 8).
+The code error and power come from transistors, with the comparator, switches and drivers extracted
+and the arrays schematic, and the agreement compares the model with them. Power at ff_hot is not a
+row of the specification. It is 1.16 times the tt figure, inside the architecture's factor of 1.5
+(section 8).
 
 The plates are held to the architecture's budgets, listed below: no plate more than 0.1 V beyond its
 rails while the drivers switch, the park edge included, apart from the settled first-decision top
 plate, and at most 1.6 fC lost by a top plate over a conversion. The bench plate_swing runs two
 conversions at -0.95 and +0.95 of full scale with the controller's edges from sources, each window
 running on to 100 ns past the park edge, and the first conversion parks with its input moved by 0.95
-of full scale since sampling.
+of full scale since sampling. The charge a top plate loses is read from its net. Its drift is taken
+after each decision that leaves its own side of the comparator still, scaled to the bit cycle, summed
+over the conversion and multiplied by the plate's capacitance, which a 1 V step through 5 fF measures.
 
 | Corner | Plate beyond its rails (mV) | Top-plate charge lost (fC) |
 |---|---:|---:|
-| tt | 62.0 | 0.004 |
-| ss_cold | 72.7 | 0.005 |
-| ss_hot | 54.5 | 0.345 |
-| ff_hot | 81.7 | 0.330 |
+| tt | 55.0 | 0.031 |
+| ss_cold | 65.7 | 0.064 |
+| ss_hot | 58.5 | 0.228 |
+| ff_hot | 80.1 | 0.110 |
 | Budget | 100 | 1.6 |
 
 The six levels convert at the typical corner as listed below. The ideal centre is
@@ -164,12 +168,12 @@ The six levels convert at the typical corner as listed below. The ideal centre i
 
 | vin (V) | Code | Ideal centre | Error (LSB) | Model code | Model threshold (mV, at the pins) |
 |---:|---:|---:|---:|---:|---:|
-| -1.425 | 25 | 25.10 | 0.10 | 25 | +0.015 |
-| -0.855 | 220 | 219.66 | 0.34 | 220 | +0.054 |
-| -0.285 | 414 | 414.22 | 0.22 | 415 | -0.852 |
-| 0.285 | 609 | 608.78 | 0.22 | 609 | +0.165 |
-| 0.855 | 803 | 803.34 | 0.34 | 803 | +0.166 |
-| 1.425 | 998 | 997.90 | 0.10 | 998 | -0.702 |
+| -1.425 | 25 | 25.10 | 0.10 | 25 | -0.001 |
+| -0.855 | 220 | 219.66 | 0.34 | 220 | +0.051 |
+| -0.285 | 414 | 414.22 | 0.22 | 414 | +0.046 |
+| 0.285 | 609 | 608.78 | 0.22 | 609 | +0.176 |
+| 0.855 | 803 | 803.34 | 0.34 | 803 | +0.171 |
+| 1.425 | 998 | 997.90 | 0.10 | 998 | -0.683 |
 
 The model's threshold is the comparator's flip point with both arrays and their drivers at its pins,
 at the words of each level's tenth decision, so the kickback into the floating top plates is inside
@@ -181,8 +185,9 @@ mixed band, so the threshold is known to about half a step.
 
 The six levels were also converted at tt by `make reference`, with a time point every 20 ps or less
 over each evaluation and the trapezoidal method (docs/decision-reference.md, commit 084c6c6), and
-each code equals the sign-off settings' code. That run predates the drivers' release buffer, and the
-sign-off's six codes at tt are the same in both runs. The reference was not run again.
+each code equals the sign-off settings' code. That run predates the drivers' release buffer and the
+drawn switches and drivers, and the sign-off's six codes at tt are the same in both runs. The
+reference was not run again.
 
 ![DC code error at the six levels over the corners](plots/code-error.png)
 
@@ -220,10 +225,10 @@ noise and mismatch. The figures are listed below.
 
 | Corner | Unit (fF) | Top-plate parasitic (fF) | Attenuation | Threshold at mid-scale (mV) | Noise at the pins (uV rms) | kT/C at the pins (uV rms) | Settling residue | SNDR (dB) | ENOB (bits) |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|---:|
-| tt | 9.999 | 346.9 | 0.937 | -0.796 | 243 | 27.5 | 7.0e-7 | 60.57 | 9.77 |
-| ss_cold | 12.117 | 351.7 | 0.946 | +0.113 | 254 | 23.1 | 1.5e-6 | 60.51 | 9.76 |
-| ss_hot | 12.117 | 353.1 | 0.946 | +0.113 | 332 | 27.5 | 3.1e-6 | 60.19 | 9.71 |
-| ff_hot | 8.159 | 342.0 | 0.924 | +0.116 | 261 | 33.1 | 3.9e-7 | 60.46 | 9.75 |
+| tt | 9.999 | 353.1 | 0.935 | -0.791 | 243 | 27.5 | 1.2e-6 | 60.56 | 9.77 |
+| ss_cold | 12.117 | 355.9 | 0.946 | -0.804 | 254 | 23.1 | 2.4e-6 | 60.54 | 9.76 |
+| ss_hot | 12.117 | 356.8 | 0.946 | +0.114 | 332 | 27.5 | 4.5e-6 | 60.19 | 9.71 |
+| ff_hot | 8.159 | 350.5 | 0.923 | +0.118 | 261 | 33.0 | 6.7e-7 | 60.44 | 9.75 |
 
 The specification asks for at least 56 dB at the worst corner, and its stretch row for 59 dB. Both
 are met. The ideal 10-bit figure at -1 dBFS is 60.96 dB. The planted fault of 65 units on the B7
@@ -253,23 +258,25 @@ the comparator, the switch inverters and the two release buffers. Logic power on
 
 | Corner | VDD (uW) | of which drivers (uW) | VREF (uW) | Total (uW) |
 |---|---:|---:|---:|---:|
-| tt | 3.02 | 1.52 | 2.70 | 5.72 |
-| ss_cold | 2.17 | 1.11 | 3.32 | 5.49 |
-| ss_hot | 2.48 | 1.18 | 3.55 | 6.03 |
-| ff_hot | 4.17 | 2.09 | 2.42 | 6.59 |
-| ff_1v62_hot_high | 2.58 | 1.24 | 4.23 | 6.81 |
-| ss_1v62_hot_low | 2.44 | 1.18 | 2.82 | 5.26 |
-| ff_1v98_cold_low | 3.69 | 1.91 | 2.18 | 5.86 |
-| ss_1v98_cold_high | 3.67 | 1.89 | 2.96 | 6.63 |
+| tt | 3.34 | 1.73 | 2.88 | 6.22 |
+| ss_cold | 2.42 | 1.28 | 3.53 | 5.96 |
+| ss_hot | 2.73 | 1.35 | 3.81 | 6.55 |
+| ff_hot | 4.58 | 2.38 | 2.63 | 7.21 |
+| ff_1v62_hot_high | 2.84 | 1.41 | 4.48 | 7.31 |
+| ss_1v62_hot_low | 2.69 | 1.35 | 3.09 | 5.78 |
+| ff_1v98_cold_low | 4.09 | 2.19 | 2.33 | 6.42 |
+| ss_1v98_cold_high | 4.06 | 2.15 | 3.11 | 7.17 |
 
-The specification's limit is 20 uW at tt. The power at ff_hot is 1.15 times that at tt, inside the
+The specification's limit is 20 uW at tt. The power at ff_hot is 1.16 times that at tt, inside the
 architecture's factor of 1.5, because no device that is off in a held state is a short regular-Vt
-one. Against the previous CI run (commit 7bd3f97, 5.00 uW at tt), the power at tt rose by 0.72 uW with
-the drivers' release buffers, 0.27 uW from VDD and 0.45 uW from VREF. The buffers charge the output
-pairs' gates from VDD, and at the park edge the drivers hold the plates for a few nanoseconds while
-the input switches pull them to the input (section 4). The drivers draw 1.01 to 1.52 uW from VDD at tt over the six levels, against the
-architecture's 0.6 uW, and most of it is the gate charge of the long limiters that ramp the output
-gates. This miss is listed in signoff/pending.
+one. The drivers' release buffers added 0.72 uW at tt, 0.27 uW from VDD and 0.45 uW from VREF (CI run
+of 8a9fa94 against that of 7bd3f97). The buffers charge the output pairs' gates from VDD, and at the
+park edge the drivers hold the plates for a few nanoseconds while the input switches pull them to the
+input (section 4). In the CI run of 8a9fa94, with the switches and drivers still schematic, the
+converter drew 5.72 uW at tt, and with them drawn and extracted it draws 0.50 uW more, 0.32 uW from
+VDD and 0.18 uW from VREF. The drivers draw 1.17 to 1.73 uW from VDD at tt over the six levels,
+against the architecture's 0.6 uW, and most of it is the gate charge of the long limiters that ramp
+the output gates. This miss is listed in signoff/pending.
 
 Parked after a conversion, the analog core draws the currents below from VDD and VREF, averaged over
 2 to 6 us after the park edge (bench idle). The current still falls slowly in that window, as the
@@ -278,18 +285,18 @@ negative where those nodes return charge to it.
 
 | Corner | VDD (nA) | VREF (nA) | Total (nA) | Power (nW) |
 |---|---:|---:|---:|---:|
-| tt | 2.17 | 0.07 | 2.24 | 4.0 |
-| ss_cold | 1.83 | 0.12 | 1.95 | 3.2 |
-| ss_hot | 2.69 | -0.21 | 2.48 | 4.0 |
-| ff_hot | 4.79 | -0.74 | 4.05 | 8.4 |
+| tt | 2.24 | 0.09 | 2.33 | 4.2 |
+| ss_cold | 1.84 | 0.19 | 2.03 | 3.3 |
+| ss_hot | 2.79 | -0.33 | 2.45 | 4.0 |
+| ff_hot | 4.99 | -0.93 | 4.06 | 8.5 |
 | Budget | | | 100 | |
 
-The crossings draw 1.91 to 3.41 nA (section 11).
+The crossings draw 2.23 to 3.35 nA (section 11).
 
 The controller draws 2.46 uW at 100 kS/s and 31.6 nW while idle with its clock running, at the tt
 Liberty (logic_flow, section 10). At the kit's ff_100C_1v95 Liberty, the nearest to ff_hot and 15 C
 hotter, it draws 5.04 uW and 1961 nW, almost all of the idle figure leakage. The macro as a designer
-integrates it, the converter and its controller, therefore draws 8.18 uW at 100 kS/s at tt.
+integrates it, the converter and its controller, therefore draws 8.68 uW at 100 kS/s at tt.
 
 The macro's power at lower rates follows from the energy of a conversion and the idle figures:
 P(f) = P_idle + (P_100k - P_idle) f / 100 kS/s for the converter, and the same for the controller
@@ -299,29 +306,61 @@ are listed below.
 
 | Corner | Part | 100 kS/s (uW) | 10 kS/s (uW) | 1 kS/s (uW) | Idle (uW) |
 |---|---|---:|---:|---:|---:|
-| tt | converter | 5.72 | 0.576 | 0.061 | 0.004 |
+| tt | converter | 6.22 | 0.626 | 0.066 | 0.004 |
 | tt | controller | 2.46 | 0.295 | 0.058 | 0.032 |
-| tt | macro | 8.18 | 0.871 | 0.119 | 0.036 |
-| ff_hot | converter | 6.59 | 0.666 | 0.074 | 0.008 |
+| tt | macro | 8.68 | 0.921 | 0.124 | 0.036 |
+| ff_hot | converter | 7.21 | 0.728 | 0.080 | 0.008 |
 | ff_hot | controller (ff_100C_1v95) | 5.04 | 2.29 | 1.99 | 1.96 |
-| ff_hot | macro | 11.62 | 2.96 | 2.07 | 1.97 |
+| ff_hot | macro | 12.25 | 3.02 | 2.07 | 1.97 |
 
 At tt the macro comes to 0.12 uW at 1 kS/s, inside the architecture's 0.25 uW. At ff_hot the
 controller's leakage sets the macro's power below about 10 kS/s.
 
-The Walden figure of merit, P / (2^ENOB fs), is 66 fJ per conversion step at tt for the converter,
-from the power row's worst level (5.72 uW) and the model's ENOB at tt (9.77 bits), and 94 fJ with the
+The Walden figure of merit, P / (2^ENOB fs), is 71 fJ per conversion step at tt for the converter,
+from the power row's worst level (6.22 uW) and the model's ENOB at tt (9.77 bits), and 100 fJ with the
 controller.
 
 ## 9. Layout
 
-The comparator core is drawn by layout/comparator.tcl with the kit's device generators. The input
-pair is split into four fingers a side in a 2 x 2 common centroid (ABBA over BAAB) with dummies at
-the ends, the switches and cross-coupled pairs are mirrored about the same axis, and the integration
-capacitors sit as MIM above the first stage. It is 684 um2, has zero DRC errors, and matches its
-schematic in LVS (signoff/comparator.toml, same run). The DAC, switches and drivers are not drawn.
+Four cells are drawn, each by its own short Magic script in layout/ (comparator.tcl, tgate.tcl,
+topsw.tcl and drv.tcl) that places the kit's device generators and sources the drawing helpers of
+layout/draw.tcl. In the comparator core the input pair is split into four fingers a side in a 2 x 2
+common centroid (ABBA over BAAB) with dummies at the ends, the switches and cross-coupled pairs are
+mirrored about the same axis, and the integration capacitors sit as MIM above the first stage.
+
+Each cell is signed off on its own by signoff/CELL.toml in the same run, with DRC, LVS against its
+schematic and its own rows on the extracted netlist at the four corners. The limits of the comparator
+are locked, and those of tgate, topsw and drv are the project's own. The cells are listed below.
+
+| Cell | Size (um) | Area (um2) | DRC | LVS | Row | Limit | Worst | Planted faults |
+|---|---|---:|---|---|---|---|---|---|
+| comparator | 17.4 x 39.3 | 683.8 | no violation | 30 devices, 7 ports match | comp_hold_current | at most 100 nA | 1.99 nA at ff_hot | layout_pair_finger caught by LVS, comp_gate_swap caught by the row |
+| tgate | 5.5 x 11.73 | 64.5 | no violation | 4 devices, 5 ports match | tgate_ron | at most 20 kOhm | 11.02 kOhm at ss_cold | tgate_pgate_on_s caught |
+| topsw | 8.19 x 25.7 | 210.4 | no violation | 4 devices, 5 ports match | topsw_reset | at most 1150 ns | 960.6 ns at ss_cold | topsw_pmos_regular caught by topsw_leak |
+| | | | | | topsw_leak, 1.62 V and 85 C | at most 190 pA | 82.3 pA at ff_hot | |
+| drv | 8.6 x 35.2 | 302.7 | no violation | 18 devices, 6 ports match | drv_settle | at most 300 ns | 166.1 ns at ss_hot | drv_limiter_diode caught, drv_output_narrow not caught |
+
+drv_output_narrow draws the output pMOS MPO at a fifth of its width, which moves only the rising
+edge, while the falling edge, set by NG's ramp, gives drv_settle's figure (166.08 ns at ss_hot with
+the fault and without it). It stays in as a listed miss in signoff/pending.
+
+The switches and the driver are drawn to sit side by side in a row under their array, which lies to
+the north. Shared nets run as horizontal straps across the whole cell, so abutting cells join them:
+VDD and VSS in each of the three, VREF and Z in drv, and A and S in tgate. The plate pin (B of tgate,
+OUT of drv) leaves at the north edge on metal2. topsw's B lies on its east edge on metal3 and faces
+the comparator when the cell is placed west of it, and the N array's copy is mirrored. topsw's nMOS
+has 8 fingers of 12.5 um with the plate on the four inner diffusions, which puts 16.5 um2 of nMOS
+junction on the plate instead of 29 um2 as one finger. The capacitor arrays and the analog core's
+wiring are not drawn yet. The pictures below are made from the GDS files by `make layout-plot`
+(layout/plot_layout.py).
 
 ![Drawn comparator core](comparator-layout.png)
+
+![Drawn input switch tgate](tgate-layout.png)
+
+![Drawn top-plate switch topsw](topsw-layout.png)
+
+![Drawn bottom-plate driver drv](drv-layout.png)
 
 ## 10. Controller
 
@@ -371,13 +410,15 @@ instead of the tenth decision, fails logic_bench.
 
 The specification's ranges cross outside the locked corners. signoff/crossings.toml runs four of
 them with the project's own limits (ff and ss at 1.62 V and 85 C and at 1.98 V and -20 C, each with
-high or low passives), in the same run. The worst code error is 1.1 LSB (code 999 at +0.95 of full
-scale, ff_1v98_cold_low), model agreement is at most 1 LSB, SNDR at least 60.16 dB, held current at
-most 1.78 nA, delay at most 2.90 ns and noise at most 353 uV on the extracted comparator. No plate
-goes more than 81.3 mV beyond its rails, at the first drive of a conversion at ff_1v98_cold_low, a top
-plate loses at most 0.35 fC, and the parked core draws at most 3.41 nA. The driver's three-state
-droop with its plate at VREF misses its 0.293 mV budget at three crossings (4.29 mV at
-ff_1v62_hot_high), and the row stands in signoff/pending. docs/crossings.md tabulates every row.
+high or low passives), in the same run. The worst code error is 1.1 LSB (codes 24 and 999 at -0.95
+and +0.95 of full scale at ff_1v98_cold_low, and code 999 at ss_1v98_cold_high), model agreement is
+at most 1 LSB, SNDR at least 60.15 dB, held current at most 1.78 nA, delay at most 2.90 ns and noise
+at most 353 uV on the extracted comparator. No plate goes more than 97.2 mV beyond its rails, a top
+plate below ground at the first drive of a conversion at ss_1v98_cold_high, a top plate loses at most
+0.20 fC, and the parked core draws at most 3.35 nA. The extracted driver's three-state droop misses
+its 0.293 mV budget with its plate at VREF at two crossings (5.84 mV at ff_1v62_hot_high) and with
+its plate at ground at one (0.433 mV at ss_1v62_hot_low), and both rows stand in signoff/pending.
+docs/crossings.md tabulates every row.
 
 ## 12. Not yet met
 
@@ -385,11 +426,12 @@ Every row of the specification is met in this run. The items below are not rows 
 specification and stay open in signoff/pending.
 
 - The comparator delay misses the architecture's 2 ns design target (section 6).
-- The drivers draw 1.52 uW from VDD at tt against the architecture's 0.6 uW (section 8).
-- A convert run took 236 to 343 s of ngspice time in this run against the architecture's 60 CPU-s,
-  and the whole CI run 321.4 CPU-minutes against its 120. On the machine of this run the convert run
-  of the commit before conversion on request takes 244 CPU-s at tt, where the design review measured
-  67.5 CPU-s for the same bench on an earlier machine.
-- A three-state driver with its plate at VREF droops by up to 4.29 mV in 1 us at the crossings,
-  against the unit-cell budget of 0.293 mV (section 11).
-- The DAC, its switches and drivers are not drawn.
+- The drivers draw 1.73 uW from VDD at tt against the architecture's 0.6 uW (section 8).
+- A convert run took 341 to 532 s of ngspice time in this run against the architecture's 60 CPU-s,
+  and the whole CI run 448.4 CPU-minutes against its 120. On the machine of the CI run of 8a9fa94 the
+  convert run of the commit before conversion on request took 244 CPU-s at tt, where the design
+  review measured 67.5 CPU-s for the same bench on an earlier machine.
+- A three-state driver droops in 1 us at the crossings by up to 5.84 mV with its plate at VREF and
+  by up to 0.433 mV with its plate at ground, against the unit-cell budget of 0.293 mV (section 11).
+- The planted fault drv_output_narrow is not caught by drv_settle (section 9).
+- The capacitor arrays and the analog core's wiring are not drawn.
