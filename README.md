@@ -39,8 +39,10 @@ drv), which the datasheet and the tables in docs/ name. The comparator, the inpu
 the top-plate switches (topsw) and the drivers (drv) are drawn, and every bench that holds them
 simulates their extracted netlists (wiring capacitance, no resistance). The capacitor arrays and the
 kit gates are simulated from their schematics with junction areas. The commits after 0074006 add the
-unit-bench tests on stand-ins (pytest on the final commit: 259 passed), change the text of two
-record scripts and the pending list's figures, and bring the documents to this run.
+unit-bench tests on stand-ins, change the text of two record scripts and the pending list's
+figures, and bring the documents to this run. A second clean-clone run, of commit d7e68e1 with those
+tests and the final pending list, passed with the same verdicts (259 tests passed) in 62 min 25 s
+and 444.9 CPU-minutes (26512 s user and 181 s system).
 
 | Row | Limit | Figure | Worst at | Source |
 |---|---|---|---|---|
