@@ -250,6 +250,7 @@ let probe_before = 23.5*tclk+98n
 let probe_after  = 23.5*tclk+104n
 let losses = 0*vector(2)
 let farads = 0*vector(2)
+let unread = 0
 foreach sign 1 -1
   let side  = $sign
   let index = (1-side)/2
@@ -276,6 +277,8 @@ foreach sign 1 -1
     end
     if read > 0
       let drift = abs(drift*10/read)
+    else
+      let unread = unread+1
     end
     if drift > losses[index]
       let losses[index] = drift
@@ -290,7 +293,15 @@ let charge_loss_fc = charge_loss_topp_fc
 if charge_loss_topn_fc > charge_loss_fc
   let charge_loss_fc = charge_loss_topn_fc
 end
-print top_cap_p_pf top_cap_n_pf charge_loss_topp_fc charge_loss_topn_fc charge_loss_fc
+print top_cap_p_pf top_cap_n_pf charge_loss_topp_fc charge_loss_topn_fc
+
+* A conversion with no decision on a plate's side leaves that plate unread,
+* so the figure is withheld and its row fails rather than reading zero.
+if unread = 0
+  print charge_loss_fc
+else
+  echo plate_swing: $&unread conversions left a top plate with no held window read
+end
 
 * ---- differential kickback, TOPP - TOPN over 0.5 ns from the CKC edge
 * kick_first_mv and kick_last_mv belong to vin = +1.425 V, the _minus figures
