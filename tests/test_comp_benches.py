@@ -3,12 +3,12 @@
 # ==============================================================================
 
 import math
-import os
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
+
+from standin_decks import run_standin
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -24,19 +24,7 @@ STANDIN = {"standin_ta": "3n", "standin_tb": "1n", "standin_or": 0, "standin_vos
 
 def run_bench(bench, case, tmp_path, **changes):
     """Run benches/BENCH.sp at 1.8 V with a stand-in comparator; return (figures, log)."""
-    body = (ROOT / "benches" / f"{bench}.sp").read_text().split("\n", 1)[1]
-    params = " ".join(f"{name}={value}" for name, value in (STANDIN | changes).items())
-    deck = (f"* {bench} on a stand-in comparator\n"
-            f".param vdd=1.8 vref=1.5 vcm=1.0\n.param {params}\n"
-            f".include {CASES / case}\n{body}")
-    (tmp_path / "run.sp").write_text(deck)
-    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True,
-                          env=os.environ | {"SPICE_USERINIT_DIR": str(tmp_path)})
-    log = done.stdout + done.stderr
-    figures = {}
-    for name, value in re.findall(r"(?m)^\s*([A-Za-z_]\w*)\s*=\s*([-+]?[0-9.]+(?:e[-+]?\d+)?)\s*$", log):
-        figures[name.lower()] = float(value)
+    _, figures, log = run_standin(bench, CASES / case, STANDIN | changes, tmp_path, "a stand-in comparator")
     return figures, log
 
 

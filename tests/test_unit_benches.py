@@ -3,12 +3,11 @@
 # ==============================================================================
 
 import math
-import os
-import re
-import subprocess
 from pathlib import Path
 
 import pytest
+
+from standin_decks import run_standin
 
 ROOT = Path(__file__).resolve().parent.parent
 STANDINS = ROOT / "tests" / "cases" / "unit_standins.spice"
@@ -22,18 +21,8 @@ TENTH_LSB = 0.1 * 1.5 / 512
 
 def run_bench(bench, tmp_path, **params):
     """Run benches/BENCH.sp at 1.8 V on the stand-ins; return (figures, log)."""
-    body = (ROOT / "benches" / f"{bench}.sp").read_text().split("\n", 1)[1]
-    values = " ".join(f"{name}={value}" for name, value in params.items())
-    deck = (f"* {bench} on stand-in cells\n.param vdd=1.8 vref=1.5 vcm=1.0\n.param {values}\n"
-            f".include {STANDINS}\n{body}")
-    (tmp_path / "run.sp").write_text(deck)
-    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True,
-                          env=os.environ | {"SPICE_USERINIT_DIR": str(tmp_path)})
-    log = done.stdout + done.stderr
-    assert done.returncode == 0, log[-2000:]
-    figures = {name.lower(): float(value) for name, value in
-               re.findall(r"(?m)^\s*([A-Za-z_]\w*)\s*=\s*([-+]?[0-9.]+(?:e[-+]?\d+)?)\s*$", log)}
+    code, figures, log = run_standin(bench, STANDINS, params, tmp_path, "stand-in cells")
+    assert code == 0, log[-2000:]
     return figures, log
 
 
