@@ -11,9 +11,9 @@ costs only leakage. A conversion runs on request (start high at a clock edge, or
 controller's clock is gated, so the macro's power falls with the conversion rate.
 
 The analog core `sar_analog` holds the blocks below. Each controller output reaches it through a kit
-buffer (sky130_fd_sc_hd__buf_2) on the logic rail VDDD, and the comparator's decision returns through
-a kit inverter on CMPB. Inside the core, the drivers take SMP through a kit buffer on VDD, so they
-let go of the plates only after the input switches hold them.
+buffer (sky130_fd_sc_hd__buf_2) on the logic rail VDDD, which is tied to VDD, and the comparator's
+decision returns through a kit inverter on CMPB. Inside the core, the drivers take SMP through a kit
+buffer on VDD, so they let go of the plates only after the input switches hold them.
 
 ```
  VINP -1k-+- tgate x10 -+ bottom plates               TOPP -+

@@ -30,7 +30,7 @@ schematic, with junction areas, and the arrays and the core's wiring carry estim
 ## 2. Block diagram
 
 The analog core `sar_analog` holds every block below the controller. Each controller output reaches
-it through a kit buffer (sky130_fd_sc_hd__buf_2) on the logic rail VDDD.
+it through a kit buffer (sky130_fd_sc_hd__buf_2) on the logic rail VDDD, which is tied to VDD.
 
 ```
  VINP -1k-+- tgate x10 -+ bottom plates               TOPP -+
@@ -71,6 +71,10 @@ and index 0 drives the extra unit BX.
 | CKC | input | Comparator clock, high evaluates |
 | DP[9:0], DN[9:0] | input | Bottom-plate driver data of the P and N arrays |
 | CMP, CMPB | output | Comparator decision, CMP high when VINP - VINN exceeds the DAC level |
+
+The controller and the buffers into the core run from VDDD, which must be tied to VDD, because a
+control input high below VDD leaves pMOS devices in the core partly on. With VDDD at 1.62 V and VDD
+at 1.98 V at ff_hot, the held comparator current and the parked core's current fail their limits.
 
 The controller `sar_ctrl` has the ports below.
 
@@ -278,10 +282,10 @@ VDD and 0.18 uW from VREF. The drivers draw 1.17 to 1.73 uW from VDD at tt over 
 against the architecture's 0.6 uW, and most of it is the gate charge of the long limiters that ramp
 the output gates. This miss is listed in signoff/pending.
 
-Parked after a conversion, the analog core draws the currents below from VDD and VREF, averaged over
-2 to 6 us after the park edge (bench idle). The current still falls slowly in that window, as the
-drivers' pre-drive nodes settle in subthreshold, so the figures read high, and VREF's share is
-negative where those nodes return charge to it.
+Parked after a conversion, with VDDD tied to VDD, the analog core draws the currents below from VDD
+and VREF, averaged over 2 to 6 us after the park edge (bench idle). The current still falls slowly
+in that window, as the drivers' pre-drive nodes settle in subthreshold, so the figures read high,
+and VREF's share is negative where those nodes return charge to it.
 
 | Corner | VDD (nA) | VREF (nA) | Total (nA) | Power (nW) |
 |---|---:|---:|---:|---:|

@@ -86,3 +86,9 @@ below.
 | H1 | At the park edge the drivers let go of the plates before the input switches hold them, because one buf_2 drove SMP into 28 output-pair gates and 20 switches with an 11 ns edge at ss_cold. With the word of code 257 held and the input moved from -0.74 to +1.425 V after sampling, BP8 rose 187 mV above VREF at ss_cold, and plate_swing's own window ended before the park edge | A floating plate lifted past VREF and VDD on every park | The drivers take SMP through a kit buffer on VDD inside the analog core, so they let go after the switches hold and take hold after they open, and SMP loads only the switches. The same case gives 93.6 mV at ss_hot with the buf_1 kept there, and 75.0 to 92.8 mV at ss_cold, ss_hot and two crossings with a buf_2, which sharpened the first drive (design notes, section 2) | plate_swing at every corner and crossing, its windows carried to 12T + 100 ns for both conversions, the first parking with its input moved by 0.95 of full scale since sampling (plate_excursion, at most 81.7 mV at the corners and 81.3 mV at the crossings in the CI run of 8a9fa94) |
 | H2 | A clean clone's .ci/run took 109.6 CPU-minutes, a convert run 67.5 CPU-s, and extracted switches and drivers would add about 16 % | CI over 120 CPU-minutes on two cores | The CPU time of each part is printed by .ci/run and recorded in the README. Fewer driver devices wait for the driver of H3 | The README's measured CPU time by part (321.4 CPU-minutes in the CI run of 8a9fa94, and 448.4 with the switches and drivers extracted in the CI run of 0074006, where the 48 convert runs took 347 CPU-minutes, 47 % more than with the comparator alone extracted, on a machine where the earlier commit's convert run takes 3.6 times the CPU the review measured), and the convert_cpu and ci_cpu items of the pending list |
 | H3 | The drivers' VDD share is the channel charge of the four long limiters that ramp the output gates, 181 and 104 fC a D cycle on the two sides at tt | 1.5 uW from VDD against a 0.6 uW budget | Ramps whose delay comes from a current, with a shared bias and its start-up bench. Not built yet, because it is a new driver with its own plate, droop and settling runs | drv_vdd_share of the pending list, with power_drv_uw of convert at every corner |
+
+## 9. Reading of the documents
+
+| Id | Failing case | Severity | Fix | Test or run that covers it |
+|---|---|---|---|---|
+| V1 | VDDD's tie to VDD was unstated; VDDD at 1.62 V under VDD at 1.98 V leaves core pMOS partly on | Held and parked currents fail | Documents say VDDD is tied to VDD | None run: every bench ties them |
