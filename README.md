@@ -42,10 +42,12 @@ kit gates are simulated from their schematics with junction areas. The commits a
 unit-bench tests on stand-ins, change the text of two record scripts and the pending list's
 figures, and bring the documents to this run. A second clean-clone run, of commit d7e68e1 with those
 tests and the final pending list, passed with the same verdicts (259 tests passed) in 62 min 25 s
-and 444.9 CPU-minutes (26512 s user and 181 s system). Two changes came after that run and were not
-run through CI: plate_swing withholds its charge-loss figure where a conversion leaves a top plate
-with no window read (plate_swing at tt alone gave the same 55.0 mV and 0.031 fC), and the stand-in
-bench tests share one deck runner (pytest: 259 passed).
+and 444.9 CPU-minutes (26512 s user and 181 s system). Two changes came after that run: plate_swing
+withholds its charge-loss figure where a conversion leaves a top plate with no window read, and the
+stand-in bench tests share one deck runner. A third clean-clone run, of commit 9d76794 with those two
+changes and the documents' statement that VDDD is tied to VDD, passed with the same verdicts (259
+tests passed) and the same figure for each row of the sign-off in the table below, in 66 min 57 s
+and 474.3 CPU-minutes (28242 s user and 213 s system).
 
 | Row | Limit | Figure | Worst at | Source |
 |---|---|---|---|---|
