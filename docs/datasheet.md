@@ -74,7 +74,8 @@ and index 0 drives the extra unit BX.
 
 The controller and the buffers into the core run from VDDD, which must be tied to VDD, because a
 control input high below VDD leaves pMOS devices in the core partly on. With VDDD at 1.62 V and VDD
-at 1.98 V at ff_hot, the held comparator current and the parked core's current fail their limits.
+at 1.98 V at ff_hot, the held comparator current and the parked core's current fail their limits
+(extracted cells, in runs outside the project's benches, which all tie VDDD to VDD).
 
 The controller `sar_ctrl` has the ports below.
 
